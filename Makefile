@@ -31,7 +31,7 @@ test: pytest signoff
 
 # MAIN JOB
 demo: all
-	$(SIGNOFF) sim signoff/pamsd.toml modulator --corner tt --at xin=$(XIN)
+	$(SIGNOFF) sim signoff/pamsd.toml modulator --corner tt --at xin=$(XIN) --samples 0
 
 pending:
 	@cat signoff/pending

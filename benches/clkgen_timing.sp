@@ -3,7 +3,8 @@ clkgen phases, non-overlap, reset and test gating, supply current
 
 * SUPPLY AND INPUTS
 * rst_n rises in the clk high phase of cycle 2, test is high from cycle 8.25 to 11.25, and rst_n
-* falls again at 14.1 cycles, inside a phi1, to show the asynchronous clear.
+* falls again at 14.1 cycles, inside the first phi1 after the post-test reset cycle, to show the
+* asynchronous clear.
 vvdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {tclk/2 - 5n} {tclk})
 rclk clk_src clk 50
@@ -13,7 +14,7 @@ vtest test_src 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk + 5n} {vdd} {11.25*tclk} {vdd}
 rtest test_src test 50
 
 * DUT AND LOADS
-xdut vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb tm tmb clkgen
+xdut vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb clkgen
 cphi1 phi1 0 60f
 cphi1b phi1b 0 60f
 cphi2 phi2 0 40f
@@ -22,10 +23,17 @@ cphi1e phi1e 0 40f
 cphi2e phi2e 0 40f
 crst rst 0 40f
 crstb rstb 0 40f
+cprst prst 0 20f
+cprstb prstb 0 20f
+ccrst crst 0 20f
+ccrstb crstb 0 20f
+cnref nref 0 20f
+cnrefb nrefb 0 20f
 ctm tm 0 20f
 ctmb tmb 0 20f
 
-.save v(vdd) v(clk) v(rst_n) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rst) v(rstb) v(tm) v(tmb) i(vvdd)
+.save v(vdd) v(clk) v(rst_n) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rst) v(rstb) v(prst) v(prstb)
++ v(crst) v(crstb) v(nref) v(nrefb) v(tm) v(tmb) i(vvdd)
 * Edges of well under 1 ns are measured on 10 ns steps, so the truncation error is held tighter.
 .options reltol=1e-4
 .tran 1n {16*tclk} 0 10n
@@ -50,8 +58,10 @@ let t_last = 7.75*tclk
 let t_test = 8.5*tclk + 50e-9
 let t_test_end = 11.5*tclk
 let t_resume = 11.25*tclk
-let t_resume_clk = 11.75*tclk
-let t_stop = 12*tclk
+let t_post = 11.5*tclk + 50e-9
+let t_post_end = 12.5*tclk
+let t_resume_clk = 12.75*tclk
+let t_stop = 12.9*tclk
 let t_clear = 14.1*tclk + 50e-9
 let t_end = 16*tclk
 let t_power = 4*tclk
@@ -100,9 +110,9 @@ meas tran ts_phi1 max v(phi1) from=$&t_test to=$&t_stop
 meas tran ts_phi1e max v(phi1e) from=$&t_test to=$&t_stop
 meas tran ts_phi2 max v(phi2) from=$&t_test to=$&t_stop
 meas tran ts_phi2e max v(phi2e) from=$&t_test to=$&t_stop
-meas tran ts_rst min v(rst) from=$&t_test to=$&t_test_end
+meas tran ts_rst min v(rst) from=$&t_test to=$&t_post_end
 meas tran ts_tm min v(tm) from=$&t_test to=$&t_test_end
-meas tran ck12 when v(clk)=$&half rise=1 td=$&t_resume_clk
+meas tran ck13 when v(clk)=$&half rise=1 td=$&t_resume_clk
 meas tran resume1 when v(phi1)=$&half rise=1 td=$&t_resume
 
 * ASYNCHRONOUS CLEAR INSIDE A PHASE
@@ -111,6 +121,42 @@ meas tran ar_phi1e max v(phi1e) from=$&t_clear to=$&t_end
 meas tran ar_phi2 max v(phi2) from=$&t_clear to=$&t_end
 meas tran ar_phi2e max v(phi2e) from=$&t_clear to=$&t_end
 meas tran ar_rst min v(rst) from=$&t_clear to=$&t_end
+
+* RESET TO VCM, TEST MODE AND THE CYCLE AFTER IT
+* In reset prst and crst are high and nref low. In test mode all three are low. In the cycle after
+* test prst and crst are high again, nref and tm low, and rst still high.
+meas tran rs_prst min v(prst) from=0 to=$&t_release
+meas tran rs_crst min v(crst) from=0 to=$&t_release
+meas tran rs_nref max v(nref) from=0 to=$&t_release
+meas tran ts_prst max v(prst) from=$&t_test to=$&t_test_end
+meas tran ts_crst max v(crst) from=$&t_test to=$&t_test_end
+meas tran ts_nref max v(nref) from=$&t_test to=$&t_test_end
+meas tran ps_prst min v(prst) from=$&t_post to=$&t_post_end
+meas tran ps_crst min v(crst) from=$&t_post to=$&t_post_end
+meas tran ps_nref max v(nref) from=$&t_post to=$&t_post_end
+meas tran ps_tm max v(tm) from=$&t_post to=$&t_post_end
+meas tran ar_prst min v(prst) from=$&t_clear to=$&t_end
+meas tran ar_crst min v(crst) from=$&t_clear to=$&t_end
+meas tran ar_nref max v(nref) from=$&t_clear to=$&t_end
+
+* RELEASE ORDER, AFTER RST_N AND AFTER TEST
+* The short opens, then the plate leaves VREFN, then VCM is let go, then VREFN is taken.
+meas tran ra_rst when v(rst)=$&half fall=1 td=$&t_release
+meas tran ra_prst when v(prst)=$&half fall=1 td=$&t_release
+meas tran ra_prstb when v(prstb)=$&half rise=1 td=$&t_release
+meas tran ra_crst when v(crst)=$&half fall=1 td=$&t_release
+meas tran ra_nref when v(nref)=$&half rise=1 td=$&t_release
+meas tran rb_rst when v(rst)=$&half fall=1 td=$&t_post
+meas tran rb_prst when v(prst)=$&half fall=1 td=$&t_post
+meas tran rb_prstb when v(prstb)=$&half rise=1 td=$&t_post
+meas tran rb_crst when v(crst)=$&half fall=1 td=$&t_post
+meas tran rb_nref when v(nref)=$&half rise=1 td=$&t_post
+let t_test_fall = 11.4*tclk
+meas tran rb_clk when v(clk)=$&half fall=1 td=$&t_test_fall
+* test entry: VREFN leaves the OTA1 input before vin is connected
+let t_entry = 8.3*tclk
+meas tran te_nref when v(nref)=$&half fall=1 td=$&t_entry
+meas tran te_tm when v(tm)=$&half rise=1 td=$&t_entry
 
 * SUPPLY CURRENT, FOUR RUNNING CYCLES
 meas tran idd avg i(vvdd) from=$&t_power to=$&t_power_end
@@ -122,6 +168,49 @@ meas tran rst_fall when v(rst)=$&half fall=1 td=$&t_release_clk
 
 * FIGURES
 let rst_release_ns = (rst_fall - ck_fall)*1e9
+let reset_on_min_mv = rs_prst*1e3
+if rs_crst < rs_prst
+  let reset_on_min_mv = rs_crst*1e3
+end
+if ar_prst*1e3 < reset_on_min_mv
+  let reset_on_min_mv = ar_prst*1e3
+end
+if ar_crst*1e3 < reset_on_min_mv
+  let reset_on_min_mv = ar_crst*1e3
+end
+let post_on_min_mv = ps_prst*1e3
+if ps_crst < ps_prst
+  let post_on_min_mv = ps_crst*1e3
+end
+let nref_off = vector(3)
+let nref_off[0] = rs_nref
+let nref_off[1] = ps_nref
+let nref_off[2] = ar_nref
+let reset_nref_max_mv = vecmax(nref_off)*1e3
+let test_off = vector(3)
+let test_off[0] = ts_prst
+let test_off[1] = ts_crst
+let test_off[2] = ts_nref
+let test_reset_max_mv = vecmax(test_off)*1e3
+let post_tm_max_mv = ps_tm*1e3
+let park_gap = vector(2)
+let park_gap[0] = ra_prst - ra_rst
+let park_gap[1] = rb_prst - rb_rst
+let release_park_ns = vecmin(park_gap)*1e9
+let plate_gap = vector(2)
+let plate_gap[0] = ra_prstb - ra_prst
+let plate_gap[1] = rb_prstb - rb_prst
+let release_plate_ns = vecmin(plate_gap)*1e9
+let vcm_gap = vector(2)
+let vcm_gap[0] = ra_crst - ra_prstb
+let vcm_gap[1] = rb_crst - rb_prstb
+let release_vcm_ns = vecmin(vcm_gap)*1e9
+let ref_gap = vector(2)
+let ref_gap[0] = ra_nref - ra_crst
+let ref_gap[1] = rb_nref - rb_crst
+let release_ref_ns = vecmin(ref_gap)*1e9
+let post_cycles = (rb_rst - rb_clk)/tclk
+let test_entry_gap_ns = (te_tm - te_nref)*1e9
 let nonoverlap12_ns = (t2r - t1f)*1e9
 let nonoverlap21_ns = (t1r - t2f)*1e9
 let lead1_ns = (t1f - t1ef)*1e9
@@ -169,7 +258,7 @@ if pre_phi2e > pre_phi2
   let early_phi2_max_mv = pre_phi2e*1e3
 end
 let first_phi1_ns = (first1 - ck3)*1e9
-let resume_phi1_ns = (resume1 - ck12)*1e9
+let resume_phi1_ns = (resume1 - ck13)*1e9
 let last_phi1_width_ns = (w_last - w_normal)*1e9
 let supply_current_ua = -idd*1e6
 let power_uw = supply_current_ua*supply
@@ -189,6 +278,17 @@ echo "first_phi1_ns = $&first_phi1_ns"
 echo "resume_phi1_ns = $&resume_phi1_ns"
 echo "last_phi1_width_ns = $&last_phi1_width_ns"
 echo "rst_release_ns = $&rst_release_ns"
+echo "reset_on_min_mv = $&reset_on_min_mv"
+echo "post_on_min_mv = $&post_on_min_mv"
+echo "reset_nref_max_mv = $&reset_nref_max_mv"
+echo "test_reset_max_mv = $&test_reset_max_mv"
+echo "post_tm_max_mv = $&post_tm_max_mv"
+echo "release_park_ns = $&release_park_ns"
+echo "release_plate_ns = $&release_plate_ns"
+echo "release_vcm_ns = $&release_vcm_ns"
+echo "release_ref_ns = $&release_ref_ns"
+echo "post_cycles = $&post_cycles"
+echo "test_entry_gap_ns = $&test_entry_gap_ns"
 echo "supply_current_ua = $&supply_current_ua"
 echo "power_uw = $&power_uw"
 
@@ -207,6 +307,8 @@ meas tran zs_phi1e max v(phi1e) from=0 to=$&t_release
 meas tran zs_phi2 max v(phi2) from=0 to=$&t_release
 meas tran zs_phi2e max v(phi2e) from=0 to=$&t_release
 meas tran zs_rst min v(rst) from=$&t_settle to=$&t_release
+meas tran zs_prst min v(prst) from=$&t_settle to=$&t_release
+meas tran zs_crst min v(crst) from=$&t_settle to=$&t_release
 meas tran zs_ck3 when v(clk)=$&half rise=1 td=$&t_armed
 meas tran zs_first1 when v(phi1)=$&half rise=1 td=$&t_release
 let zero_start = vector(4)
@@ -216,6 +318,12 @@ let zero_start[2] = zs_phi2
 let zero_start[3] = zs_phi2e
 let zero_start_phase_max_mv = vecmax(zero_start)*1e3
 let zero_start_rst_min_mv = zs_rst*1e3
+if zs_prst < zs_rst
+  let zero_start_rst_min_mv = zs_prst*1e3
+end
+if zs_crst*1e3 < zero_start_rst_min_mv
+  let zero_start_rst_min_mv = zs_crst*1e3
+end
 let zero_start_first_phi1_ns = (zs_first1 - zs_ck3)*1e9
 echo "zero_start_phase_max_mv = $&zero_start_phase_max_mv"
 echo "zero_start_rst_min_mv = $&zero_start_rst_min_mv"

@@ -15,20 +15,21 @@ rvin vin_src vin 100
 vtest test 0 0
 
 * FORCED DECISION
-* d = 0 in cycles 1 to 3 and 1 in cycle 4, changed early in phi1. For xin from -0.5 to +0.5
-* y1 runs from 0.2 V up by 1.5 (vin - VREFN), to 0.5 to 1.1 V, then down by 0.5 (VREFP - vin),
-* so every transfer stays in OTA1's output range.
-vd d_src 0 pwl(0 0 {6*tclk + 100n} 0 {6*tclk + 105n} {vdd})
+* d = 1 in cycle 1, 0 in cycles 2 and 3 and 1 in cycle 4, changed early in phi1. Reset leaves y1
+* at VCM, so after cycle 2 y1 sits at vin (0.4 to 0.8 V for xin from -0.5 to +0.5), goes up by
+* vin - VREFN in cycle 3 and down by 0.5 (VREFP - vin) in cycle 4. Every transfer stays in OTA1's
+* output range.
+vd d_src 0 pwl(0 {vdd} {4*tclk + 100n} {vdd} {4*tclk + 105n} 0 {6*tclk + 100n} 0 {6*tclk + 105n} {vdd})
 rd d_src d 1k
-vdb db_src 0 pwl(0 {vdd} {6*tclk + 100n} {vdd} {6*tclk + 105n} 0)
+vdb db_src 0 pwl(0 0 {4*tclk + 100n} 0 {4*tclk + 105n} {vdd} {6*tclk + 100n} {vdd} {6*tclk + 105n} 0)
 rdb db_src db 1k
 
 * BLOCKS
 xbias vdd 0 ibias vbp bias
-xclk vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb tm tmb clkgen
+xclk vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb clkgen
 xdac vdd 0 phi2 d db selp selpb seln selnb dacsel
-xint1 vdd 0 vbp vin vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb tm tmb y1 vg1 aout int1
-xint2 vdd 0 vbp y1 vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst y2 vg2 int2
+xint1 vdd 0 vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb y1 vg1 aout int1
+xint2 vdd 0 vbp y1 vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb y2 vg2 int2
 cpad aout 0 10p
 
 .save v(vg1) v(y1) v(phi2e) v(vin_src) v(vrefp_src) v(vrefn_src)

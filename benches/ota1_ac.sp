@@ -5,6 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vrefn_src vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 50
+vcm_src vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 50
 vin_src vin_s 0 {vcm}
@@ -19,7 +21,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * PHI2 LOAD
-xcap cs1_l cs1_r vgl y1 vss cap_int1
+xcap cs1_l cs1_r cf1_l y1 vss cap_int1
 xvin0 vin cs1_l lo hi vdd vss tgate
 xvin1 vin cs1_l lo hi vdd vss tgate
 xvin2 vin cs1_l lo hi vdd vss tgate
@@ -33,11 +35,15 @@ xrefn0 vrefn_soft cs1_l lo vss nswitch
 xrefn1 vrefn_soft cs1_l lo vss nswitch
 xsamp cs1_r vrefn lo vss nswitch
 xxfer cs1_r vgl hi vss nswitch
+xplate0 cf1_l vgl hi vss nswitch
+xplate1 cf1_l vgl hi vss nswitch
+xpark cf1_l vrefn lo vss nswitch
 xreset vgl y1 lo hi vdd vss tgate
-xtest vdd vss lo hi vin vrefn inp1 y1 aout testsw
+xtest vdd vss lo hi lo hi hi lo vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
 xy2 y1 cs2_l lo hi vdd vss tgate
 rcs2 cs2_l vrefn 1k
+cw_cf1l cf1_l 0 10f
 cw_vgl vgl 0 50f
 cw_y1 y1 0 50f
 

@@ -26,9 +26,15 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 vtm tm 0 0
 vtmb tmb 0 {vdd}
+vprst prst 0 0
+vprstb prstb 0 {vdd}
+vcrst crst 0 0
+vcrstb crstb 0 {vdd}
+vnref nref 0 {vdd}
+vnrefb nrefb 0 0
 
 * FIRST INTEGRATOR AROUND THE PROBE
-xcap cs1_l cs1_r vg1 y1 vss cap_int1
+xcap cs1_l cs1_r cf1_l y1 vss cap_int1
 xvin0 vin cs1_l phi1 phi1b vdd vss tgate
 xvin1 vin cs1_l phi1 phi1b vdd vss tgate
 xvin2 vin cs1_l phi1 phi1b vdd vss tgate
@@ -42,21 +48,28 @@ xrefn0 vrefn_soft cs1_l seln vss nswitch
 xrefn1 vrefn_soft cs1_l seln vss nswitch
 xsamp cs1_r vrefn phi1e vss nswitch
 xxfer cs1_r vg1 phi2e vss nswitch
+xplate0 cf1_l vg1 prstb vss nswitch
+xplate1 cf1_l vg1 prstb vss nswitch
+xpark cf1_l vrefn prst vss nswitch
 xreset vg1 y1 rst rstb vdd vss tgate
-xtest vdd vss tm tmb vin vrefn inp1 y1 aout testsw
+xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
+cw_cf1l cf1_l 0 10f
 cw_vg1 vg1 0 50f
 cw_y1 y1 0 50f
 
 * SECOND INTEGRATOR INPUT
-xcap2 cs2_l cs2a_r cs2b_r vg2 y2 vss cap_int2
+xcap2 cs2_l cs2a_r cs2b_r cf2_l y2 vss cap_int2
 xint2_y1 y1 cs2_l phi1 phi1b vdd vss tgate
 xint2_refp vrefp cs2_l selp selpb vdd vss tgate
-xint2_refn vrefn cs2_l seln vss nswitch
+xint2_rsoft vrefn vrefn_soft2 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xint2_refn vrefn_soft2 cs2_l seln vss nswitch
 xint2_sampa cs2a_r vrefn phi1e vss nswitch
 xint2_sampb cs2b_r vcm phi1e vss nswitch
 xint2_xfera cs2a_r vg2 phi2e vss nswitch
 xint2_xferb cs2b_r vg2 phi2e vss nswitch
+xint2_plate cf2_l vg2 prstb vss nswitch
+xint2_park cf2_l vrefn prst vss nswitch
 rvg2 vg2 vrefn 1k
 ry2 y2 vcm 1k
 
@@ -208,6 +221,8 @@ alter vrst dc = $vddv
 alter vrstb dc = 0
 alter vtm dc = $vddv
 alter vtmb dc = 0
+alter vnref dc = 0
+alter vnrefb dc = $vddv
 alter rdc = 1e15
 set pm_follower_deg = 1e9
 set ugf_follower_hz = 0
@@ -239,6 +254,34 @@ foreach level 300 700
   end
 end
 
+* RESET, FOLLOWING VCM WITH CF1 PARKED ON VREFN
+* Printed only. The reset loop needs to settle within the cycle, not to meet a margin row.
+alter vtm dc = 0
+alter vtmb dc = $vddv
+alter vprst dc = $vddv
+alter vprstb dc = 0
+alter vcrst dc = $vddv
+alter vcrstb dc = 0
+op
+echo "y1_reset_v = $&v(y1)"
+alter vprb acmag = 1
+alter iprb acmag = 0
+ac dec 40 10 100meg
+set vplot = $curplot
+alter vprb acmag = 0
+alter iprb acmag = 1
+ac dec 40 10 100meg
+let tv = -{$vplot}.v(yo)/{$vplot}.v(y1)
+let ti = i(vprb)/(1 - i(vprb))
+let tloop = (tv*ti - 1)/(2 + tv + ti)
+let tdb = vdb(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac crossover_hz when tdb=0 cross=1
+meas ac crossover_deg find tph at=crossover_hz
+let pm = 180 + crossover_deg
+set pm_reset_deg = $&pm
+set ugf_reset_hz = $&crossover_hz
+
 * ZERO AGAINST THE HIGHEST LOOP UGF
 let ugf_max = $ugf_phi2_hz
 if $ugf_hold_hz > ugf_max
@@ -246,6 +289,9 @@ if $ugf_hold_hz > ugf_max
 end
 if $ugf_follower_hz > ugf_max
   let ugf_max = $ugf_follower_hz
+end
+if $ugf_reset_hz > ugf_max
+  let ugf_max = $ugf_reset_hz
 end
 let zero_ratio = $zero_hz/ugf_max
 
@@ -257,6 +303,7 @@ let p2_mhz = $ugf_d1_hz/tan(lag)/1e6
 let ugf_phi2_mhz = $ugf_phi2_hz/1e6
 let ugf_hold_mhz = $ugf_hold_hz/1e6
 let ugf_follower_mhz = $ugf_follower_hz/1e6
+let ugf_reset_mhz = $ugf_reset_hz/1e6
 let gm1_us = $gm1_s*1e6
 let gm2_us = $gm2_s*1e6
 let cc_pf = $cc_f*1e12
@@ -267,9 +314,11 @@ echo "pm_d0_deg = $pm_d0_deg"
 echo "pm_d1_deg = $pm_d1_deg"
 echo "pm_hold_deg = $pm_hold_deg"
 echo "pm_follower_deg = $pm_follower_deg"
+echo "pm_reset_deg = $pm_reset_deg"
 echo "ugf_phi2_mhz = $&ugf_phi2_mhz"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"
 echo "ugf_follower_mhz = $&ugf_follower_mhz"
+echo "ugf_reset_mhz = $&ugf_reset_mhz"
 echo "gm1_us = $&gm1_us"
 echo "gm2_us = $&gm2_us"
 echo "p2_mhz = $&p2_mhz"

@@ -24,24 +24,35 @@ vseln seln 0 {vdd}
 vselp selp 0 0
 vselpb selpb 0 {vdd}
 vrst rst 0 0
+vrstb rstb 0 {vdd}
+vprst prst 0 0
+vprstb prstb 0 {vdd}
+vcrst crst 0 0
+vcrstb crstb 0 {vdd}
 
 * SECOND INTEGRATOR AROUND THE PROBE
-xcap cs2_l cs2a_r cs2b_r vg2 y2 vss cap_int2
+xcap cs2_l cs2a_r cs2b_r cf2_l y2 vss cap_int2
 xy1 y1 cs2_l phi1 phi1b vdd vss tgate
 xrefp vrefp cs2_l selp selpb vdd vss tgate
-xrefn vrefn cs2_l seln vss nswitch
+xrsoft vrefn vrefn_soft vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrefn vrefn_soft cs2_l seln vss nswitch
 xsampa cs2a_r vrefn phi1e vss nswitch
 xsampb cs2b_r vcm phi1e vss nswitch
 xxfera cs2a_r vg2 phi2e vss nswitch
 xxferb cs2b_r vg2 phi2e vss nswitch
-xreset vg2 y2 rst vss nswitch
+xplate cf2_l vg2 prstb vss nswitch
+xpark cf2_l vrefn prst vss nswitch
+xreset vg2 y2 rst rstb vdd vss tgate
+xinref vrefn inp2 crstb vss nswitch
+xincm vcm inp2 crst crstb vdd vss tgate
+cw_cf2l cf2_l 0 5f
 cw_vg2 vg2 0 50f
 cw_y2 y2 0 50f
 * StrongARM input gate
 ccmp y2 0 10f
 
 * DEVICE UNDER TEST
-xdut vdd vss vbp vrefn vg2 y2_pin ota2
+xdut vdd vss vbp inp2 vg2 y2_pin ota2
 vsense y2_pin yo 0
 * Fixture: AC short on the output, connected only for the gm2 run
 cshort yo 0 1e-21
@@ -66,7 +77,9 @@ rdc vg2 ydc 1G
 .control
 set noaskquit
 
-* PHI2, CHARGE TRANSFER
+* PHI2, CHARGE TRANSFER WITH D = 0
+* VREFN reaches Cs2 through the soft resistor of int2, which raises this margin, so d = 0 and
+* d = 1 are run apart and the worse margin is printed.
 op
 let vdd_now = v(vdd)
 set vddv = $&vdd_now
@@ -89,9 +102,9 @@ let tph = 180/pi*cph(tloop)
 meas ac crossover_hz when tdb=0 cross=1
 meas ac crossover_deg find tph at=crossover_hz
 let pm = 180 + crossover_deg
-set pm_deg = $&pm
-set ugf_phi2_hz = $&crossover_hz
-let aol = mag({$vplot}.v(yo)/({$vplot}.v(vrefn) - {$vplot}.v(vg2)))
+set pm_d0_deg = $&pm
+set ugf_d0_hz = $&crossover_hz
+let aol = mag({$vplot}.v(yo)/({$vplot}.v(inp2) - {$vplot}.v(vg2)))
 meas ac aol_100k find aol at=100e3
 set aol_100k = $&aol_100k
 
@@ -119,12 +132,44 @@ set tau_error = $&tau_error
 alter cshort = 1e-21
 alter vcc_copy acmag = 0
 
+* PHI2, CHARGE TRANSFER WITH D = 1
+alter vseln dc = 0
+alter vselp dc = $vddv
+alter vselpb dc = 0
+op
+alter vprb acmag = 1
+alter iprb acmag = 0
+ac dec 40 10 100meg
+set vplot = $curplot
+alter vprb acmag = 0
+alter iprb acmag = 1
+ac dec 40 10 100meg
+let tv = -{$vplot}.v(yo)/{$vplot}.v(y2)
+let ti = i(vprb)/(1 - i(vprb))
+let tloop = (tv*ti - 1)/(2 + tv + ti)
+let tdb = vdb(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac crossover_hz when tdb=0 cross=1
+meas ac crossover_deg find tph at=crossover_hz
+let pm = 180 + crossover_deg
+set pm_d1_deg = $&pm
+set ugf_d1_hz = $&crossover_hz
+set pm_deg = $pm_d0_deg
+if $pm_d1_deg < $pm_deg
+  set pm_deg = $pm_d1_deg
+end
+set ugf_phi2_hz = $ugf_d0_hz
+if $ugf_d1_hz > $ugf_phi2_hz
+  set ugf_phi2_hz = $ugf_d1_hz
+end
+
 * PHI1, HOLD
 alter vphi1 dc = $vddv
 alter vphi1b dc = 0
 alter vphi1e dc = $vddv
 alter vphi2e dc = 0
-alter vseln dc = 0
+alter vselp dc = 0
+alter vselpb dc = $vddv
 op
 echo "vg2_hold_v = $&v(vg2)"
 echo "y2_hold_v = $&v(y2)"
@@ -153,9 +198,9 @@ if $ugf_hold_hz > ugf_max
 end
 let zero_ratio = $zero_hz/ugf_max
 
-* Effective second pole in phi2, from its margin less the zero's lead
-let lag = pi/2 - $pm_deg*pi/180 + atan($ugf_phi2_hz/$zero_hz)
-let p2_mhz = $ugf_phi2_hz/tan(lag)/1e6
+* Effective second pole in phi2, from the margin with d = 1 less the zero's lead
+let lag = pi/2 - $pm_d1_deg*pi/180 + atan($ugf_d1_hz/$zero_hz)
+let p2_mhz = $ugf_d1_hz/tan(lag)/1e6
 
 let ugf_phi2_mhz = $ugf_phi2_hz/1e6
 let ugf_hold_mhz = $ugf_hold_hz/1e6
@@ -165,6 +210,8 @@ let cc_pf = $cc_f*1e12
 let rz_kohm = $rz_ohm/1e3
 let zero_mhz = $zero_hz/1e6
 echo "pm_deg = $pm_deg"
+echo "pm_d0_deg = $pm_d0_deg"
+echo "pm_d1_deg = $pm_d1_deg"
 echo "pm_hold_deg = $pm_hold_deg"
 echo "ugf_phi2_mhz = $&ugf_phi2_mhz"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"

@@ -5,6 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vrefn_src vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 50
+vcm_src vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
 vin_src vin_s 0 0.2
 rvin vin_s vin 1k
 ibias vdd ibias 0.5u
@@ -15,12 +17,15 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * FOLLOWER THROUGH THE RESET SWITCH
-xcap cs1_l cs1_r vg1 y1 vss cap_int1
+xcap cs1_l cs1_r cf1_l y1 vss cap_int1
 xxfer cs1_r vg1 lo vss nswitch
 xsamp cs1_r vrefn lo vss nswitch
 rcs1 cs1_l vrefn 1k
+xplate0 cf1_l vg1 hi vss nswitch
+xplate1 cf1_l vg1 hi vss nswitch
+xpark cf1_l vrefn lo vss nswitch
 xreset vg1 y1 hi lo vdd vss tgate
-xtest vdd vss hi lo vin vrefn inp1 y1 aout testsw
+xtest vdd vss hi lo lo hi lo hi vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
 xdut vdd vss vbp inp1 vg1 y1 ota1
 

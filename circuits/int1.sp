@@ -1,5 +1,5 @@
-.subckt int1 vdd vss vbp vin vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb tm tmb y1 vg1 aout
-xcap cs1_l cs1_r vg1 y1 vss cap_int1
+.subckt int1 vdd vss vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb y1 vg1 aout
+xcap cs1_l cs1_r cf1_l y1 vss cap_int1
 
 * input switch, four gates for Ron under 40 kOhm at 0.9 V at ss_cold
 xvin0 vin cs1_l phi1 phi1b vdd vss tgate
@@ -26,17 +26,25 @@ xrefn1 vrefn_soft cs1_l seln vss nswitch
 xsamp cs1_r vrefn phi1e vss nswitch
 xxfer cs1_r vg1 phi2e vss nswitch
 
-* reset across Cf1, also the follower feedback in test mode
+* Cf1 plate, on the virtual ground except in reset
+* The plate switches sit in series with Cf1 in every phase, so two in parallel keep their pole
+* above 40 MHz, far from the phi2 crossover.
+xplate0 cf1_l vg1 prstb vss nswitch
+xplate1 cf1_l vg1 prstb vss nswitch
+xpark cf1_l vrefn prst vss nswitch
+
+* short from vg1 to y1, the follower feedback in reset and test mode
 xreset vg1 y1 rst rstb vdd vss tgate
 
 xota vdd vss vbp inp1 vg1 y1 ota1
-xtest vdd vss tm tmb vin vrefn inp1 y1 aout testsw
+xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 
 * WIRE LOADS
 * cs1_l carries the bottom-plate parasitic of the four Cs1 units
 cw_cs1l cs1_l vss 80f
 cw_cs1r cs1_r vss 20f
 cw_soft vrefn_soft vss 10f
+cw_cf1l cf1_l vss 10f
 cw_vg1 vg1 vss 30f
 cw_y1 y1 vss 50f
 cw_inp1 inp1 vss 10f

@@ -1,11 +1,16 @@
 import numpy as np
 
 from .record import MeasureError
-from .waveform import average, crossings, sample
+from .waveform import average, crossings, extreme, sample
 
-COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", "v(vdd)", "i(vvdd)",
+INTEGRATORS = ["v(xdut.y1)", "v(xdut.vg1)", "v(xdut.y2)", "v(xdut.vg2)"]
+COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *INTEGRATORS, "v(vdd)", "i(vvdd)",
            "v(vrefp_src)", "i(vvrefp)", "v(vrefn_src)", "i(vvrefn)",
            "v(vcm_src)", "i(vvcm)", "v(vin_src)"]
+TEST_EXIT_COLUMNS = ["v(clk)", "v(rst_n)", "v(test)", "v(bs)", *INTEGRATORS, "v(vdd)",
+                     "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
+OVERRANGE_COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *INTEGRATORS, "v(vdd)",
+                     "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
 REFERENCES = ["vrefp", "vrefn", "vcm"]
 
 BITS = 160
@@ -13,32 +18,87 @@ SETTLING_BITS = 32
 SINC2_WEIGHTS = np.convolve(np.ones(64), np.ones(64))  # 127 weights, sum 4096
 POWER_CYCLES = 160
 MIN_POWER_CYCLES = 159
+OVERRANGE_CYCLES = 64
+TEST_RESET_CYCLES = 1  # held in reset after the cycle that takes the fall of test
+VOLTAGE_FIGURES = ("y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
+                   "vg1_run_min_v", "vg2_run_min_v")
 
 
-def bit_timing(time, clk, rst_n, vdd):
+def release_instant(time, signal, vdd, rising, name):
+    """The one instant at which signal rises (or falls) through half the supply."""
+    edges = crossings(time, signal, vdd / 2, rising=rising)
+    if edges.size == 0:
+        raise MeasureError(f"{name} never {'rises' if rising else 'falls'}")
+    if edges.size > 1:
+        raise MeasureError(f"{name} {'rises' if rising else 'falls'} {edges.size} times, once expected")
+    return edges[0]
+
+
+def bit_timing(time, clk, release, vdd):
     """Sampling instants of bits 1, 2, ... and the start instants of cycles 1, 2, ...
 
-    The first clk fall after rst_n rises latches the enable, and cycle 1 starts at the
-    next clk rise. Bit k is taken at the fall inside cycle k.
+    The first clk fall after the release latches it, and cycle 1 starts at the next clk rise.
+    Bit k is taken at the fall inside cycle k.
     """
     threshold = vdd / 2
-    release = crossings(time, rst_n, threshold, rising=True)
-    if release.size == 0:
-        raise MeasureError("rst_n never rises")
-    release = release[0]
-
     falls = crossings(time, clk, threshold, rising=False)
     falls = falls[falls > release]
     if falls.size == 0:
-        raise MeasureError("clk never falls after rst_n rises")
+        raise MeasureError("clk never falls after the release")
     rises = crossings(time, clk, threshold, rising=True)
     cycle_starts = rises[rises > falls[0]]
     return falls[1:], cycle_starts
 
 
-def sinc2_estimate(bits):
-    """Sinc2 average of bits 33 to 159 (1-based), as a fraction of full scale."""
-    window = np.asarray(bits[SETTLING_BITS:SETTLING_BITS + SINC2_WEIGHTS.size], dtype=float)
+def read_bits(time, columns, release, count):
+    """The first count bits after the release, and the start instants of the cycles."""
+    vdd = columns["v(vdd)"]
+    if np.min(vdd) <= 0:
+        raise MeasureError("v(vdd) is not positive throughout the record")
+    instants, cycle_starts = bit_timing(time, columns["v(clk)"], release, vdd)
+    if instants.size < count:
+        raise MeasureError(f"only {instants.size} bits after the release, {count} needed")
+    instants = instants[:count]
+    bits = sample(time, columns["v(bs)"], instants) > sample(time, vdd, instants) / 2
+    return bits, cycle_starts
+
+
+def input_fraction(time, columns, start, stop):
+    """Mean input over [start, stop] about VCM, as a fraction of full scale."""
+    half_span = (average(time, columns["v(vrefp_src)"], start, stop)
+                 - average(time, columns["v(vrefn_src)"], start, stop)) / 2
+    if half_span <= 0:
+        raise MeasureError("vrefp does not lie above vrefn")
+    return (average(time, columns["v(vin_src)"], start, stop)
+            - average(time, columns["v(vcm_src)"], start, stop)) / half_span
+
+
+def integrator_figures(time, columns, cycle_starts, held=0):
+    """Integrator outputs at the first strobe, y1's peak from there to the end of the settling
+    cycles, and the lowest virtual grounds after the settling cycles and over the whole record.
+
+    The comparator strobes at the rise of phi1, which starts a cycle at its clk rise. The first
+    strobe is in cycle held + 1, after the cycles that clkgen still holds in reset.
+    """
+    if cycle_starts.size <= SETTLING_BITS:
+        raise MeasureError(f"only {cycle_starts.size} cycles after the release")
+    first, settled, end = cycle_starts[held], cycle_starts[SETTLING_BITS], time[-1]
+    y1, vg1 = columns["v(xdut.y1)"], columns["v(xdut.vg1)"]
+    y2, vg2 = columns["v(xdut.y2)"], columns["v(xdut.vg2)"]
+    return {
+        "y1_first_v": float(sample(time, y1, first)),
+        "y2_first_v": float(sample(time, y2, first)),
+        "y1_peak_v": extreme(time, y1, first, settled, largest=True),
+        "vg1_min_v": extreme(time, vg1, settled, end, largest=False),
+        "vg2_min_v": extreme(time, vg2, settled, end, largest=False),
+        "vg1_run_min_v": extreme(time, vg1, time[0], end, largest=False),
+        "vg2_run_min_v": extreme(time, vg2, time[0], end, largest=False),
+    }
+
+
+def sinc2_estimate(bits, start=SETTLING_BITS):
+    """Sinc2 average of the 127 bits after the first start bits, as a fraction of full scale."""
+    window = np.asarray(bits[start:start + SINC2_WEIGHTS.size], dtype=float)
     if window.size != SINC2_WEIGHTS.size:
         raise MeasureError(f"{len(bits)} bits are too few for the sinc2 average")
     mean = np.dot(SINC2_WEIGHTS, window) / SINC2_WEIGHTS.sum()
@@ -47,25 +107,10 @@ def sinc2_estimate(bits):
 
 def measure(time, columns):
     vdd = columns["v(vdd)"]
-    if np.min(vdd) <= 0:
-        raise MeasureError("v(vdd) is not positive throughout the record")
-
-    # Bits
-    instants, cycle_starts = bit_timing(time, columns["v(clk)"], columns["v(rst_n)"], vdd)
-    if instants.size < BITS:
-        raise MeasureError(f"only {instants.size} bits after reset, {BITS} needed")
-    instants = instants[:BITS]
-    bits = sample(time, columns["v(bs)"], instants) > sample(time, vdd, instants) / 2
+    release = release_instant(time, columns["v(rst_n)"], vdd, True, "rst_n")
+    bits, cycle_starts = read_bits(time, columns, release, BITS)
     estimate = sinc2_estimate(bits)
-
-    # Input as a fraction of full scale
-    start, stop = time[0], time[-1]
-    half_span = (average(time, columns["v(vrefp_src)"], start, stop)
-                 - average(time, columns["v(vrefn_src)"], start, stop)) / 2
-    if half_span <= 0:
-        raise MeasureError("vrefp does not lie above vrefn")
-    xin = (average(time, columns["v(vin_src)"], start, stop)
-           - average(time, columns["v(vcm_src)"], start, stop)) / half_span
+    xin = input_fraction(time, columns, time[0], time[-1])
 
     # Power window
     if cycle_starts.size < MIN_POWER_CYCLES + 1:
@@ -89,4 +134,52 @@ def measure(time, columns):
         "xin": xin,
         "supply_uw": 1e6 * supply,
         "refs_uw": 1e6 * references,
+        **integrator_figures(time, columns, cycle_starts),
+    }
+
+
+def measure_test_exit(time, columns):
+    """The same average counted from the clk fall that takes the fall of test, as the test logic
+    counts its first window. The cycle of reset after test lies inside the settling cycles.
+    """
+    vdd = columns["v(vdd)"]
+    start = release_instant(time, columns["v(rst_n)"], vdd, True, "rst_n")
+    release = release_instant(time, columns["v(test)"], vdd, False, "test")
+    if release <= start:
+        raise MeasureError("test falls before rst_n rises")
+    bits, cycle_starts = read_bits(time, columns, release, BITS)
+    estimate = sinc2_estimate(bits)
+    xin = input_fraction(time, columns, cycle_starts[0], time[-1])
+    return {
+        "error_pct": 100 * (estimate - xin),
+        "ones": int(np.count_nonzero(bits)),
+        "estimate": estimate,
+        "xin": xin,
+        **integrator_figures(time, columns, cycle_starts, held=TEST_RESET_CYCLES),
+    }
+
+
+def measure_overrange(time, columns):
+    """The average over the window that starts SETTLING_BITS cycles after the input returns
+    from overrange at the start of cycle OVERRANGE_CYCLES + 1.
+    """
+    vdd = columns["v(vdd)"]
+    release = release_instant(time, columns["v(rst_n)"], vdd, True, "rst_n")
+    start = OVERRANGE_CYCLES + SETTLING_BITS
+    bits, cycle_starts = read_bits(time, columns, release, start + SINC2_WEIGHTS.size)
+    estimate = sinc2_estimate(bits, start)
+    if cycle_starts.size <= start:
+        raise MeasureError(f"only {cycle_starts.size} cycles after reset")
+    xin = input_fraction(time, columns, cycle_starts[OVERRANGE_CYCLES], time[-1])
+    xin_over = input_fraction(time, columns, cycle_starts[0], cycle_starts[OVERRANGE_CYCLES - 1])
+    y1 = columns["v(xdut.y1)"]
+    return {
+        "error_pct": 100 * (estimate - xin),
+        "ones": int(np.count_nonzero(bits)),
+        "estimate": estimate,
+        "xin": xin,
+        "xin_over": xin_over,
+        "y1_peak_v": extreme(time, y1, cycle_starts[0], time[-1], largest=True),
+        "vg1_run_min_v": extreme(time, columns["v(xdut.vg1)"], time[0], time[-1], largest=False),
+        "vg2_run_min_v": extreme(time, columns["v(xdut.vg2)"], time[0], time[-1], largest=False),
     }

@@ -33,3 +33,12 @@ def average(time, signal, start, stop):
     values = np.concatenate((sample(time, signal, [start]), signal[inside], sample(time, signal, [stop])))
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
     return area / (stop - start)
+
+
+def extreme(time, signal, start, stop, largest):
+    """Largest or smallest value of signal over [start, stop], ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.9g} to {stop:.9g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate((sample(time, signal, [start, stop]), signal[inside]))
+    return float(values.max() if largest else values.min())

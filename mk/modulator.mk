@@ -24,3 +24,22 @@ int1-transfer:
 	@# a run that failed prints no figures, and a corner or input that is missing fails too
 	$(PYTHON) scripts/int1_transfer_curve.py --csv build/int1-transfer.csv \
 		--corners tt,ss_hot,ss_cold,ff_cold,ff_hot_lowv $(TRANSFER_LOG)
+
+# TEST-MODE EXIT AND OVERRANGE RECOVERY
+# test_exit counts its 32 + 128 cycles from the clk fall that takes the fall of test. overrange
+# holds xin = +0.9 for 64 cycles and averages from 32 cycles after the return to +0.5.
+RUNS ?= build/runs
+SIM_JOBS ?= 3
+EXIT_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+OVERRANGE_CORNERS ?= ss_cold,ff_cold
+
+.PHONY: test-exit overrange
+test-exit:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim signoff/pamsd.toml test_exit --corner $(EXIT_CORNERS) --at xin=0.5 -j $(SIM_JOBS) \
+		--out $(RUNS)/test-exit | tee $(RUNS)/test-exit.log
+
+overrange:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim signoff/pamsd.toml overrange --corner $(OVERRANGE_CORNERS) -j $(SIM_JOBS) \
+		--out $(RUNS)/overrange | tee $(RUNS)/overrange.log

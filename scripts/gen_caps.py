@@ -36,7 +36,7 @@ def render():
          ("Cf1 8 pF, top plate at the virtual ground", "cf_t", "cf_b", 8)],
         UNIT_1P,
         18,
-        "1 pF units so the 2:1 ratio is a unit count; 3 x 4 centroid in a 5 x 6 ring",
+        "1 pF units so the 2:1 ratio is a unit count; a Cs1 row between two Cf1 rows in a 5 x 6 ring",
     )
     int2 = array(
         "cap_int2",

@@ -28,29 +28,46 @@ def triangle_weight(bit):
     return max(0, min(bit - 32, 160 - bit))
 
 
+def spikes(base, events, width=0.02 * PERIOD):
+    """Breakpoints of a level base with a triangle to level at each (instant, level)."""
+    times, values = [0.0], [base]
+    for instant, level in sorted(events):
+        times += [instant - width / 2, instant, instant + width / 2]
+        values += [base, level, base]
+    return np.array(times), np.array(values)
+
+
+FLAT_INTEGRATORS = {"v(xdut.y1)": spikes(0.6, []), "v(xdut.vg1)": spikes(0.2, []),
+                    "v(xdut.y2)": spikes(0.6, []), "v(xdut.vg2)": spikes(0.2, [])}
+
+
 def modulator_record(path, bits, cycles=170, stop=None, vin=0.7, vdd=1.8, bs_high=None,
-                     supply_ripple=0.5, drop=()):
-    """Write a modulator record whose bs holds bits[k - 1] through cycle k."""
+                     supply_ripple=0.5, drop=(), integrators=None, origin=2, extra=None):
+    """Write a modulator record whose bs holds bits[k - 1] through cycle k, which starts at
+    (origin + k) periods."""
     stop = cycles * PERIOD if stop is None else stop
     clk = ramps([(n * PERIOD + half * PERIOD / 2, vdd * (1 - half))
                  for n in range(cycles + 1) for half in (0, 1)], 0.0)
     rst_n = ramps([(RELEASE, vdd)], 0.0)
     bs_high = vdd if bs_high is None else bs_high
-    bs = ramps([((2 + k) * PERIOD + BIT_DELAY, bs_high * bit) for k, bit in enumerate(bits, start=1)], bs_high)
+    bs = ramps([((origin + k) * PERIOD + BIT_DELAY, bs_high * bit) for k, bit in enumerate(bits, start=1)], bs_high)
     supply = ramps([(RELEASE, -10e-6), (WINDOW_END, -50e-6)], -100e-6)
     vrefp_current = ramps([(RELEASE, -1e-6), (WINDOW_END, -20e-6)], -20e-6)
     vcm_current = ramps([(n * PERIOD + half * PERIOD / 2, 2e-6 - 3e-6 * half)
                          for n in range(cycles + 1) for half in (0, 1)], 0.0)
+    waves = dict(FLAT_INTEGRATORS, **(integrators or {}), **(extra or {}))
 
-    breakpoints = np.concatenate([clk[0], rst_n[0], bs[0], supply[0], vrefp_current[0]])
+    breakpoints = np.concatenate([clk[0], rst_n[0], bs[0], supply[0], vrefp_current[0],
+                                  *(wave[0] for wave in waves.values())])
     time = np.unique(np.concatenate([breakpoints, np.arange(0, stop, PERIOD / 50), [stop]]))
-    time = time[time <= stop]
+    time = time[(time >= 0) & (time <= stop)]
     ripple = 1 + supply_ripple * np.sin(2 * np.pi * time / PERIOD) * (time > RELEASE) * (time < WINDOW_END)
 
     columns = {
         "v(clk)": np.interp(time, *clk),
         "v(rst_n)": np.interp(time, *rst_n),
         "v(bs)": np.interp(time, *bs),
+        **{name: np.interp(time, *wave) for name, wave in waves.items()},
         "v(vdd)": np.full(time.size, vdd),
         "i(vvdd)": np.interp(time, *supply) * ripple,
         "v(vrefp_src)": np.full(time.size, 1.0),
@@ -59,7 +76,7 @@ def modulator_record(path, bits, cycles=170, stop=None, vin=0.7, vdd=1.8, bs_hig
         "i(vvrefn)": np.full(time.size, 2e-6),
         "v(vcm_src)": np.full(time.size, 0.6),
         "i(vvcm)": np.interp(time, *vcm_current),
-        "v(vin_src)": np.full(time.size, vin),
+        "v(vin_src)": np.interp(time, *vin) if isinstance(vin, tuple) else np.full(time.size, vin),
     }
     for name in drop:
         del columns[name]
@@ -169,6 +186,56 @@ def test_supply_that_absorbs_power_fails(tmp_path):
         modulator.measure(time, columns)
 
 
+# INTEGRATOR STATES
+# Cycle 1 starts at 3 periods and cycle 33, after the settling cycles, at 35 periods.
+FIRST = 3 * PERIOD + EDGE / 2
+SETTLED = 35 * PERIOD + EDGE / 2
+
+
+def states(early_dip, late_dip):
+    """y1 rising from 0.55 V to a peak inside the settling cycles and a higher one after them, y2
+    falling from 0.65 V, and one dip of each virtual ground before and one after cycle 33."""
+    y1 = (np.array([0, FIRST - 0.5 * PERIOD, FIRST + 0.5 * PERIOD, 20 * PERIOD, 21 * PERIOD, 22 * PERIOD,
+                    60 * PERIOD, 61 * PERIOD, 62 * PERIOD]),
+          np.array([0.55, 0.55, 0.65, 0.8, 1.23, 0.8, 0.8, 1.47, 0.8]))
+    y2 = (np.array([0, FIRST - 0.5 * PERIOD, FIRST + 0.5 * PERIOD]), np.array([0.65, 0.65, 0.55]))
+    return {
+        "v(xdut.y1)": y1,
+        "v(xdut.y2)": y2,
+        "v(xdut.vg1)": spikes(0.2, [(10 * PERIOD, early_dip), (100 * PERIOD, late_dip)]),
+        "v(xdut.vg2)": spikes(0.2, [(20.5 * PERIOD, late_dip - 0.01), (120 * PERIOD, early_dip - 0.01)]),
+    }
+
+
+def test_states_at_first_strobe_and_peak(tmp_path):
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(), integrators=states(-0.3, -0.15))
+    result = measure_file(path)
+    assert result["y1_first_v"] == pytest.approx(0.6, abs=1e-9)
+    assert result["y2_first_v"] == pytest.approx(0.6, abs=1e-9)
+    assert result["y1_peak_v"] == pytest.approx(1.23, abs=1e-9)
+
+
+@pytest.mark.parametrize("early_dip, late_dip", [(-0.3, -0.15), (-0.15, -0.3)])
+def test_lowest_virtual_grounds(tmp_path, early_dip, late_dip):
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(), integrators=states(early_dip, late_dip))
+    result = measure_file(path)
+    assert result["vg1_min_v"] == pytest.approx(late_dip, abs=1e-9)
+    assert result["vg1_run_min_v"] == pytest.approx(min(early_dip, late_dip), abs=1e-9)
+    # vg2 has its dips the other way round
+    assert result["vg2_min_v"] == pytest.approx(early_dip - 0.01, abs=1e-9)
+    assert result["vg2_run_min_v"] == pytest.approx(min(early_dip, late_dip) - 0.01, abs=1e-9)
+
+
+def test_dip_between_samples_is_interpolated(tmp_path):
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits())
+    time, columns = read_record(path, modulator.COLUMNS)
+    # a window edge inside a falling ramp counts the value at the edge
+    columns["v(xdut.vg1)"] = np.interp(time, [0, SETTLED - PERIOD, SETTLED + PERIOD, time[-1]], [-0.4, -0.4, 0.0, 0.0])
+    result = modulator.measure(time, columns)
+    assert result["vg1_min_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["vg1_run_min_v"] == pytest.approx(-0.4, abs=1e-9)
+
+
 # BAD RECORDS
 
 def test_too_few_bits_fails(tmp_path):
@@ -200,7 +267,9 @@ def test_script_prints_figures(tmp_path):
     result = run_script("modulator_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["error_pct", "power_uw", "ones", "estimate", "xin", "supply_uw", "refs_uw"]
+    assert list(printed) == ["error_pct", "power_uw", "ones", "estimate", "xin", "supply_uw", "refs_uw",
+                             "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
+                             "vg1_run_min_v", "vg2_run_min_v"]
     assert printed["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
     assert printed["power_uw"] == pytest.approx(19.7, abs=1e-3)
     assert printed["ones"] == 7
@@ -209,6 +278,7 @@ def test_script_prints_figures(tmp_path):
 @pytest.mark.parametrize("damage, reason", [
     ("missing file", "missing file"),
     ("missing column", "no column v(bs)"),
+    ("missing virtual ground", "no column v(xdut.vg2)"),
     ("garbled", "not a number"),
     ("short", "159 bits"),
 ])
@@ -216,6 +286,8 @@ def test_script_fails_on_bad_record(tmp_path, damage, reason):
     path = tmp_path / "modulator.dat"
     if damage == "missing column":
         modulator_record(path, placed_bits(), drop=["v(bs)"])
+    elif damage == "missing virtual ground":
+        modulator_record(path, placed_bits(), drop=["v(xdut.vg2)"])
     elif damage == "garbled":
         modulator_record(path, placed_bits())
         lines = path.read_text().splitlines()
