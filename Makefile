@@ -8,7 +8,7 @@ GENERATED := circuits/cap_int1.sp circuits/cap_int2.sp
 
 .PHONY: all netlists pytest signoff test demo pending clean
 
-all: netlists
+all: netlists layout
 
 # GENERATED NETLISTS
 netlists: $(GENERATED)

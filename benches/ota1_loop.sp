@@ -86,9 +86,12 @@ iprb 0 y1 dc 0 ac 0
 * Fixture: copies of the ota1 Miller network, measured at the corner. The
 * deck checks their product against the Rz Cc seen across the real resistor.
 vrz_copy rz_a 0 0.1
-xrz_copy rz_a 0 0 sky130_fd_pr__res_high_po w=1 l=148
+xrz_copy rz_a 0 0 sky130_fd_pr__res_high_po w=1 l=144
 vcc_copy cc_a 0 dc 0 ac 0
-xcc_copy cc_a 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc_copy cc_a 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Fixture: the extraction counts Cc's met4 top plate over its met3 bottom plate as
+* 74 fF of wiring beside the MIM (84 aF/um2 on 28.6 x 28.6 um), so the copy carries it too.
+ccc_copy cc_a 0 74f
 
 * Fixture: vg1 has no DC path in phi1 and phi2. 1 GOhm to a copy of y1 less
 * 0.6 V holds y1 at 0.8 V, with its pole below 20 Hz.

@@ -39,13 +39,4 @@ xreset vg1 y1 rst rstb vdd vss tgate
 xota vdd vss vbp inp1 vg1 y1 ota1
 xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 
-* WIRE LOADS
-* cs1_l carries the bottom-plate parasitic of the four Cs1 units
-cw_cs1l cs1_l vss 80f
-cw_cs1r cs1_r vss 20f
-cw_soft vrefn_soft vss 10f
-cw_cf1l cf1_l vss 10f
-cw_vg1 vg1 vss 30f
-cw_y1 y1 vss 50f
-cw_inp1 inp1 vss 10f
 .ends int1

@@ -7,6 +7,9 @@ xtail0 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 xtail1 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail2 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail3 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dummies at the ends of the bias unit row, off with every terminal at vdd
+xdu0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdu1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
 * 400/0.5 a side in ten fingers, short for a low Vsg, wide for flicker noise,
@@ -31,6 +34,9 @@ xpn8 d1 inn cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps
 xpp8 d2 inp cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpn9 d1 inn cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpp9 d2 inp cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* dummies at the ends of the pair row, off with every terminal at cs
+xdp0 cs cs cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdp1 cs cs cs cs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * MIRROR LOAD
 * Long channels in strong inversion, because the NMOS flicker noise of a short
@@ -39,6 +45,9 @@ xld0 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6
 xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlo0 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlo1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* dummies at the ends of the mirror row, off with every terminal at vss
+xdl0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdl1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT STAGE
 * W/L 2.0, near 6.5 times the load for 6.5 times its current, at a short length
@@ -68,15 +77,10 @@ xop11 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 xop12 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MILLER NETWORK
-* Cc 1.47 pF for about 1.5 MHz under the phi2 load at ss_hot. Rz 48 kOhm puts the
-* zero 1.4 to 2.3 times above the highest loop crossover over the corners.
-xrz d2 mz vss sky130_fd_pr__res_high_po w=1 l=148
-xcc mz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-
-* WIRE LOADS
-* cs carries the n-well of the pair
-cw_cs cs vss 150f
-cw_d1 d1 vss 10f
-cw_d2 d2 vss 10f
-cw_mz mz vss 10f
+* Sized on the extracted layout, whose d1, d2 and out carry more than the first
+* estimate and lower the second pole. Cc 1.70 pF keeps 7 degrees of phase margin
+* at ff_cold. Rz 47 kOhm puts the zero 1.5 to 2.4 times above the highest loop
+* crossover over the corners.
+xrz d2 mz vss sky130_fd_pr__res_high_po w=1 l=144
+xcc mz out sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .ends ota1

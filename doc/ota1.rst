@@ -53,13 +53,13 @@ pfet_01v8 of W/L = 8/4 carrying 0.5 uA. The OTAs mirror vbp in whole units.
      - 6.5 uA
      - output stage budget
    * - Rz
-     - res_high_po 1/148
+     - res_high_po 1/144
      - 
-     - 48.5 kOhm at tt
+     - 47.2 kOhm at tt
    * - Cc
-     - cap_mim_m3_1 27 x 27
+     - cap_mim_m3_1 29 x 29
      - 
-     - 1.47 pF at tt
+     - 1.70 pF at tt
 
 OTA2 uses the same topology at 0.5 uA in the tail and 1 uA in the output stage (1.5 uA in all). Its
 pair is 2 x 30/0.5 a side, its mirror 1/8, its output 4 x 1/8, and its Miller network is Cc = 0.81
@@ -72,6 +72,9 @@ Analog IC Design: Miller Operational Transconductance Amplifier and Miller Opera
 factor of 2 when the output carries twice the load current and 6.5 here. The lengths of load and
 output differ in OTA1 (20 um and 4 um), so the match is close rather than exact. The input offset
 that remains is 0.2 to 0.6 mV (vg_phi2_v less VREFN, ota1_loop, all four corners).
+
+The pair, the mirror and the bias unit row each end in two dummies, which circuits/ota1.sp lists
+with every terminal on cs, vss and vdd respectively, so they carry no current.
 
 Flicker noise
 -------------
@@ -89,7 +92,7 @@ with a better margin, but its 0.1 V drop leaves the pair no drain voltage at ss_
 pair's Vsg is lowest, and the open-loop unity-gain frequency fell to 1.06 MHz there (ota1_ac at
 ss_hot). It was dropped.
 
-.. list-table:: OTA1 input noise from 3.9 Hz to 1 kHz (bench ota_noise)
+.. list-table:: OTA1 input noise from 3.9 Hz to 1 kHz, extracted (bench ota_noise)
    :header-rows: 1
 
    * - Corner
@@ -97,27 +100,97 @@ ss_hot). It was dropped.
      - White, nV/rtHz
      - Flicker, uV rms
    * - tt
-     - 5.30
-     - 52.6
+     - 5.32
+     - 53.2
      - 5.04
    * - ss_hot
-     - 5.14
-     - 57.7
+     - 5.16
+     - 58.6
      - 4.81
    * - ss_cold
-     - 5.54
-     - 50.6
+     - 5.55
+     - 51.2
      - 5.31
    * - ff_cold
-     - 5.51
-     - 50.2
-     - 5.28
+     - 5.52
+     - 50.5
+     - 5.29
 
-``make ota-noise`` prints these. Flicker is the in-band total less the white density at 300 kHz over
-the band. It is at the 5 uV flicker budget at tt and 6% over it at the cold corners. A 500 um pair
-brings tt, ss_cold and ff_cold to 5.0 uV or less (ota_noise), but took 2 degrees of phase margin at
-ff_cold (ota1_loop), so we kept 400 um. The noise is an estimate from .noise, since ngspice has no
-periodic noise analysis.
+These come from the extracted OTA1, with the configuration given under Results. ``make ota-noise``
+prints the schematic's, which were within 0.02 uV rms of these with the first Miller network.
+Flicker is the in-band total less the white density at 300 kHz over the band. It is at the 5 uV
+flicker budget at tt and 6% over it at the cold corners. A 500 um pair brings tt, ss_cold and
+ff_cold to 5.0 uV or less (ota_noise), but took 2 degrees of phase margin at ff_cold (ota1_loop), so
+we kept 400 um. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+Layout
+------
+
+layout/ota1.py draws OTA1 as one cell of 156.6 x 63.2 um. Every device is its own cell from the
+kit's generator, and the devices of a row share their guard rings. From the bottom up:
+
+- The vss strap, over the lower ring sides of the mirror row and of the output devices.
+- The mirror row, in the order dummy, xld0, xlo0, xlo1, xld1, dummy, so that both sides share one
+  centroid. The eight output devices sit at its right in two rows of four.
+- Rz, straight along the whole cell, with its ring 0.4 um clear of the mirror's.
+- The input pair, 22 devices in one row, a dummy at each end and ABBA between them, so that xpn and
+  xpp have their centroid at the row centre. Cc stands at the right of the same band.
+- The 19 bias units under the vdd strap. The tail units are the 4th, 8th, 12th and 16th, which puts
+  their centroid at the row centre, and a dummy ends the row on each side.
+
+Every source is tied to its guard ring in li. The pair's ring and n-well are cs, the bias units'
+are vdd, and the two wells are 1.5 um apart. Wiring runs on met1 and met2 only. met3 and met4 are
+used by Cc's plates and by the stack that takes mz from the top plate down to met2 below it, so the
+level above can run met3 across the rest of the cell.
+
+.. list-table:: OTA1 ports
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Edge
+   * - inp, inn, vbp
+     - met2
+     - left
+   * - out
+     - met2
+     - right
+   * - vdd
+     - met1
+     - top, full width
+   * - vss
+     - met1
+     - bottom, full width
+
+The cell has zero DRC errors in the kit's KLayout deck and in Magic, and LVS matches 57 devices and
+6 ports (drc, lvs and pex checks of signoff/int1.toml, run on ota1 alone). Magic extracts 900 fF of
+wiring, where the schematic had 180 fF of estimated wire loads.
+
+.. list-table:: Largest extracted capacitances of OTA1
+   :header-rows: 1
+
+   * - Nets
+     - fF
+     - Source
+   * - cs to vss
+     - 198
+     - the pair's n-well
+   * - cs to d1, cs to d2
+     - 91 each
+     - drain strips of the pair beside its source strips, 8.7 fF a device
+   * - mz to out
+     - 74
+     - Cc's met4 top plate over its met3 bottom plate
+   * - d1 to vss
+     - 48
+     - mirror gates and wiring
+
+The mz to out capacitance is Magic's met4 over met3 coupling (84 aF/um2) across the top plate, on
+top of the MIM device. The capm plate lies between the two metals, so the kit's MIM model very
+likely holds it already, and counting it again is on the safe side for the zero. The ota1_loop
+copy of Cc carries the same 74 fF as a fixture capacitor. Without it the copy check saw 4.8 to 5.8%
+between the copies and the in-place Rz Cc with the first Miller network, and left the zero
+unprinted at tt and ff_cold.
 
 Compensation
 ------------
@@ -128,26 +201,107 @@ frequency of the three configurations of OTA1 (phi2 charge transfer, phi1 hold, 
 at every corner. We used "Zero positioning for stability: 2nd method" of the same lecture.
 
 - Cc comes from gm1 and the unity-gain frequency. gm1 is close to 20 uS at every corner, because the
-  pair is in weak inversion on a fixed tail current. The loaded second pole and the mirror pole
-  pull the open-loop crossover about 25% below gm1 / (2 pi Cc), so we aimed gm1 / (2 pi Cc) at
-  1.9 MHz at ss_hot to reach 1.5 MHz there. That gives Cc = 1.65 pF at ss_hot, which is 1.47 pF
-  nominal.
+  pair is in weak inversion on a fixed tail current. The first cut aimed gm1 / (2 pi Cc) at 1.9 MHz
+  at ss_hot, which gave Cc = 1.47 pF nominal (27 x 27).
 - Rz then follows from Rz = 1 / (2 pi fz Cc) + 1/gm2. The ratio is lowest at ss_cold, where Rz and
-  Cc are both high and the hold loop crosses at 1.66 MHz. A ratio of exactly 1.2 there allows up to
-  62 kOhm at ss_cold (55 kOhm nominal). A larger Rz buys phase margin at ff_cold, a smaller one
-  buys ratio margin at ss_cold, and we took 48.5 kOhm nominal.
+  Cc are both high and the hold loop crosses highest. A larger Rz buys phase margin at ff_cold, a
+  smaller one buys ratio margin at ss_cold.
 - Rz stays well above 1/gm2 (at most 15 kOhm, at ss_hot), so the zero is in the left half plane at
   every corner.
 
-The benches measure the numbers at each corner. gm2 comes from the output current against the d2
-voltage with the output AC-shorted. Rz and Cc come from copies of the two devices in the bench.
-Their product agrees with the Rz Cc seen across the real resistor within 1.3%, and the run is void
-if it is off by more than 5%, so a stale copy cannot pass. gm1 is 2 pi f Cc times the open-loop gain
-magnitude at f = 100 kHz. The loaded second pole p2 is the one that would give the measured phi2
-margin with d = 1 together with fz, so it includes the mirror doublet. With d = 0, VREFN reaches Cs1
-through 20 kOhm (doc/review_runs.rst, case S1), whose lead would enter the estimate too.
+The first cut met every row on the schematic, with 6 degrees to spare in phi2 at ff_cold. On the
+extracted OTA1 the second pole fell from 1.27 to 1.08 MHz at ff_cold, because d1 and d2 carry 166
+and 150 fF instead of the estimated 10 fF and out about 70 fF, and the phi2 margin fell to 58.2
+degrees there and to 54.6 degrees at the ss_hot_fastrc crossing. We then drew and extracted several
+Miller networks and ran ota1_ac and ota1_loop on each, at the four corners and at the crossings of
+crossings/crossings.toml. The table gives those run at both.
 
-.. list-table:: OTA1 compensation per corner (bench ota1_loop)
+.. list-table:: Miller networks on the extracted OTA1 (ota1_ac, ota1_loop)
+   :header-rows: 1
+
+   * - Cc side, um
+     - Rz length, um
+     - PM phi2 at ff_cold, deg
+     - fz ratio at ss_cold
+     - ugf_mhz at ss_hot
+     - PM phi2 at ss_hot_fastrc, deg
+     - fz ratio at ff_cold_slowrc
+   * - 27
+     - 148
+     - 58.2
+     - 1.50
+     - 1.34
+     - 54.6
+     - 1.36
+   * - 28
+     - 148
+     - 60.6
+     - 1.45
+     - 1.29
+     - 56.8
+     - 1.32
+   * - 29
+     - 148
+     - 62.8
+     - 1.41
+     - 1.25
+     - 58.9
+     - 1.28
+   * - 29
+     - 144
+     - 62.3
+     - 1.48
+     - 1.24
+     - 58.4
+     - 1.35
+   * - 30
+     - 148
+     - 64.9
+     - 1.37
+     - 1.21
+     - 61.0
+     - 1.25
+
+A larger Cc lowers every crossover and the zero by about the same factor, so it buys margin at
+little cost in ratio, and the open-loop unity-gain frequency pays for it. We took Cc = 29 x 29
+(1.70 pF at tt) for 7 degrees of phi2 margin at ff_cold and about 4 at the worst crossing, and
+shortened Rz to 144 um (47.2 kOhm at tt) to keep the zero ratio at the crossings above 1.3. The
+open-loop unity-gain frequency at ss_hot is now 1.24 MHz, below the 1.5 MHz first aimed at. The
+virtual ground of int1_transfer still settles to within 29 uV 20 ns before phi2e falls, and its
+lowest point at d = 0 is -0.170 V at ff_cold (xin = 0.5, every corner, extracted OTA1).
+
+The benches measure the numbers at each corner. gm2 comes from the output current against the d2
+voltage with the output AC-shorted. Rz and Cc come from copies of the two devices in the bench, Cc
+with the extracted 74 fF of plate overlap. Their product agrees with the Rz Cc seen across the real
+resistor within 0.8%, and the run is void if it is off by more than 5%, so a stale copy cannot
+pass. On the schematic alone, which lacks the overlap, the copy reads 3.3 to 4.3% high. gm1 is
+2 pi f Cc times the open-loop gain magnitude at f = 100 kHz. The loaded second pole p2 is the one
+that would give the measured phi2 margin with d = 1 together with fz, so it includes the mirror
+doublet. With d = 0, VREFN reaches Cs1 through 20 kOhm (doc/review_runs.rst, case S1), whose lead
+would enter the estimate too.
+
+Results
+-------
+
+Every figure below is from the netlist that Magic extracts from the drawn OTA1, with the other
+cells of the benches from their schematics. The configuration includes signoff/pamsd.toml and adds
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "ota1"
+   layout = "build/gds/ota1.gds"
+
+and the runs are ``signoff sim CONFIG ota1_ac ota1_loop --corner tt,ss_hot,ss_cold,ff_cold -j 3``.
+The loop benches break the loop at the OTA output with a Tian probe (a series voltage source and a
+shunt current source, two AC runs). In phi1 and phi2 the virtual ground gets a DC path of 1 GOhm to
+a copy of the output less 0.6 V, which holds y1 at 0.8 V and puts the path's pole below 20 Hz. The
+follower is measured with the input at 0.3 V and at 0.7 V, and the table gives the lower margin and
+the higher crossover. The open-loop bench holds y1 at 0.3, 0.8 and 1.3 V with a DC servo on inn
+whose crossover is below 1 uHz, and a replica OTA1 loads the Cf1 and Cs1 junction with the real
+input capacitance.
+
+.. list-table:: OTA1 compensation per corner, extracted (bench ota1_loop)
    :header-rows: 1
 
    * - Corner
@@ -162,53 +316,43 @@ through 20 kOhm (doc/review_runs.rst, case S1), whose lead would enter the estim
    * - tt
      - 20.8
      - 72.3
-     - 1.17
-     - 1.47
-     - 48.5
-     - 3.12
-     - 1.72 (hold)
-     - 1.82
+     - 1.03
+     - 1.77
+     - 47.2
+     - 2.69
+     - 1.44 (hold)
+     - 1.88
    * - ss_hot
      - 20.2
      - 65.9
-     - 1.02
-     - 1.66
-     - 55.9
-     - 2.36
-     - 1.56 (hold)
-     - 1.52
+     - 0.90
+     - 1.98
+     - 54.4
+     - 2.05
+     - 1.31 (hold)
+     - 1.57
    * - ss_cold
-     - 20.7
+     - 20.6
      - 73.6
-     - 1.33
-     - 1.66
-     - 53.9
-     - 2.39
-     - 1.66 (hold)
-     - 1.43
+     - 1.15
+     - 1.98
+     - 52.4
+     - 2.07
+     - 1.40 (hold)
+     - 1.48
    * - ff_cold
      - 20.8
      - 77.7
-     - 1.27
-     - 1.30
-     - 41.2
-     - 4.31
-     - 1.84 (hold)
-     - 2.34
+     - 1.13
+     - 1.58
+     - 40.1
+     - 3.70
+     - 1.53 (hold)
+     - 2.41
 
-Results
--------
+Cc here is the MIM and the plate overlap together, as the copy measures it.
 
-``make ota-corners`` runs the three OTA benches at the four corners through signoff/pamsd.toml. The
-loop benches break the loop at the OTA output with a Tian probe (a series voltage source and a
-shunt current source, two AC runs). In phi1 and phi2 the virtual ground gets a DC path of 1 GOhm to
-a copy of the output less 0.6 V, which holds y1 at 0.8 V and puts the path's pole below 20 Hz. The
-follower is measured with the input at 0.3 V and at 0.7 V, and the table gives the lower margin and
-the higher crossover. The open-loop bench holds y1 at 0.3, 0.8 and 1.3 V with a DC servo on inn
-whose crossover is below 1 uHz, and a replica OTA1 loads the Cf1 and Cs1 junction with the real
-input capacitance.
-
-.. list-table:: OTA1 margins (bench ota1_loop) and open-loop figures (bench ota1_ac)
+.. list-table:: OTA1 margins (bench ota1_loop) and open-loop figures (bench ota1_ac), extracted
    :header-rows: 1
 
    * - Corner
@@ -222,45 +366,45 @@ input capacitance.
      - gain_db
      - ugf_mhz
    * - tt
-     - 65.4
-     - 76.1
-     - 75.2
-     - 67.4
-     - 1.19
-     - 1.72
-     - 1.22
-     - 76.8
-     - 1.62
-   * - ss_hot
-     - 68.2
-     - 80.7
-     - 79.4
-     - 71.9
-     - 1.07
-     - 1.56
-     - 1.13
-     - 68.6
+     - 66.3
+     - 75.4
+     - 74.3
+     - 65.6
+     - 1.00
      - 1.44
-   * - ss_cold
-     - 75.1
-     - 83.3
-     - 81.9
-     - 74.7
-     - 1.14
-     - 1.66
-     - 1.21
+     - 1.04
+     - 76.8
+     - 1.39
+   * - ss_hot
+     - 69.0
+     - 79.6
      - 78.5
-     - 1.51
+     - 70.1
+     - 0.90
+     - 1.31
+     - 0.97
+     - 68.6
+     - 1.24
+   * - ss_cold
+     - 75.2
+     - 82.3
+     - 81.0
+     - 72.9
+     - 0.96
+     - 1.40
+     - 1.03
+     - 78.5
+     - 1.30
    * - ff_cold
-     - 61.0
-     - 70.8
-     - 70.0
-     - 61.6
-     - 1.30
-     - 1.84
-     - 1.30
+     - 62.3
+     - 70.4
+     - 69.1
+     - 59.9
+     - 1.10
+     - 1.53
+     - 1.11
      - 79.0
-     - 1.78
+     - 1.52
 
 The phi2 margin is the lower of d = 0 and d = 1, which is always d = 1: with d = 0 the 20 kOhm in
 the VREFN path of Cs1 lifts the feedback factor above about 2 MHz, which adds lead at the
@@ -269,12 +413,16 @@ d = 1 phi2 network, the heavier of the two above 2 MHz.
 
 Every row of the specification on OTA1 is met at every corner: gain_db at least 60, ugf_mhz at least
 1, pm_deg at least 55, pm_hold_deg and pm_follower_deg at least 45, and zero_ratio at least 1.2. The
-lowest gain is always at a 0.3 V output, where the output NMOS nears the edge of saturation. The
-open-loop unity-gain frequency is 1.44 MHz at ss_hot against the 1.5 MHz design target. ff_cold has
-the least margin, as expected.
+lowest gain is always at a 0.3 V output, where the output NMOS nears the edge of saturation, and
+extraction leaves it unchanged. ff_cold has the least margin, as expected. The schematic alone, with
+the same Miller network and no wire loads, gives 3 to 4.5 degrees more in every margin (65.2
+degrees in phi2 at ff_cold, the same runs with --schematic).
 
 The operating points beside the margins (review case R10) are vg_phi2_v = 0.2002 to 0.2006 V and
-y1_phi2_v = 0.799 to 0.800 V over the corners, and the same in hold (ota1_loop).
+y1_phi2_v = 0.800 to 0.802 V over the corners, and the same in hold (ota1_loop).
+
+OTA2 is not drawn. Its figures come from its schematic with estimated wire loads, through ``make
+ota-corners``.
 
 .. list-table:: OTA2 (bench ota2_loop)
    :header-rows: 1
@@ -419,6 +567,7 @@ bias-op`` prints every device's drain-source voltage (review case R8).
      - 1.143
 
 The bottom devices of both branches sit within 2 mV of each other, and the diode carries 0.999 uA.
+The extracted OTA1 gives the same bias_op and ota_follower_op figures to the digits shown.
 
 .. list-table:: Quiescent current at tt, 1.8 V (bench bias_op)
    :header-rows: 1
@@ -442,59 +591,82 @@ The bottom devices of both branches sit within 2 mV of each other, and the diode
 Crossings
 ---------
 
-``make ota-crossings`` runs the three OTA benches once at corners that the locked set does not hold,
-from crossings/crossings.toml. None of these is a CI row. The phi2 margin is the lower of d = 0 and
-d = 1, as above.
+The crossings of crossings/crossings.toml are corners that the locked set does not hold. None of
+them is a CI row. OTA1 was run there on its extracted netlist, with a configuration that includes
+crossings/crossings.toml and adds the same ``[[cell]]`` entry as above (``signoff sim CONFIG ota1_ac
+ota1_loop --corner ff_hot_lowv,ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc -j 3``). The phi2 margin
+is the lower of d = 0 and d = 1, as above.
 
-.. list-table:: Crossings (benches ota1_ac, ota1_loop, ota2_loop)
+.. list-table:: OTA1 at the crossings, extracted (benches ota1_ac, ota1_loop)
    :header-rows: 1
 
    * - Corner
-     - ota1 gain_db
-     - ota1 ugf_mhz
-     - ota1 PM phi2, hold, follower
-     - ota1 fz ratio
-     - ota2 PM phi2, hold
-     - ota2 fz ratio
+     - gain_db
+     - ugf_mhz
+     - PM phi2, hold, follower, deg
+     - Highest loop UGF, MHz
+     - fz, MHz
+     - fz ratio
    * - ff, 1.7 V, 70 C, passives low
      - 71.2
-     - 1.65
-     - 58.7, 67.8, 59.1
-     - 2.51
+     - 1.40
+     - 59.8, 66.9, 57.3
+     - 1.43 (hold)
+     - 3.72
+     - 2.60
+   * - ss, 1.7 V, 0 C, passives low
+     - 78.5
+     - 1.43
+     - 63.9, 66.7, 57.6
+     - 1.49 (hold)
+     - 3.93
+     - 2.65
+   * - ss, 1.7 V, 70 C, passives low
+     - 68.6
+     - 1.36
+     - 58.4, 64.5, 55.1
+     - 1.39 (hold)
+     - 3.95
+     - 2.83
+   * - ff, 1.9 V, 0 C, passives high
+     - 79.0
+     - 1.41
+     - 73.2, 83.7, 75.7
+     - 1.47 (hold)
+     - 1.97
+     - 1.35
+
+Every OTA1 row holds at the crossings. With slow transistors, hot, and low passives, Cc is small
+while gm2 and the mirror pole are low, and the phi2 margin is 58.4 degrees. With fast transistors
+and high passives the zero ratio is 1.35.
+
+``make ota-crossings`` gives OTA2 at the same corners from its schematic.
+
+.. list-table:: OTA2 at the crossings (bench ota2_loop)
+   :header-rows: 1
+
+   * - Corner
+     - PM phi2, hold, deg
+     - fz ratio
+   * - ff, 1.7 V, 70 C, passives low
      - 75.3, 83.2
      - 3.82
    * - ss, 1.7 V, 0 C, passives low
-     - 78.5
-     - 1.67
-     - 63.6, 67.5, 59.3
-     - 2.57
      - 75.4, 82.6
      - 4.34
    * - ss, 1.7 V, 70 C, passives low
-     - 68.6
-     - 1.59
-     - 57.5, 65.3, 56.8
-     - 2.75
      - 71.8, 79.0
      - 5.00
    * - ff, 1.9 V, 0 C, passives high
-     - 79.0
-     - 1.65
-     - 72.1, 84.6, 77.6
-     - 1.30
      - 90.9, 102.5
      - 1.74
-
-Every row holds at the crossings, but two are close. With slow transistors, hot, and low passives,
-Cc is small while gm2 and the mirror pole are low, and the follower and phi2 margins of OTA1 are
-56.8 and 57.5 degrees. With fast transistors and high passives the zero ratio of OTA1 is 1.30.
 
 Not run
 -------
 
 - Mismatch. The locked rows on these benches have no samples, and the follower offset row belongs to
   the follower_offset bench.
-- Extracted layout. Every figure here is from the schematic with estimated wire loads.
+- Resistance of the OTA1 wiring. The extraction is capacitance only (parasitics "c").
 - Noise of OTA2, and OTA1 noise in the switched-capacitor loop. The model bench takes those from
   .noise.
 - The comparator cell as the y2 load. The OTA2 benches use a 10 fF capacitor for its input gate.
