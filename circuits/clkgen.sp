@@ -294,4 +294,31 @@ xk3p hold2_pullup phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xk3r hold2_ramp vss hold2_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4n hold2 hold2_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4p hold2 hold2_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WIRE LOADS
+* 2 fF of estimated wiring on every flip-flop node. With device capacitance alone, a transient at
+* ff, 1.7 V, 70 C carried a post-test latch through both states in one time step.
+cw_run_master run_master vss 2f
+cw_run_master_b run_master_b vss 2f
+cw_run_master_hold run_master_hold vss 2f
+cw_run_slave run_slave vss 2f
+cw_run_slave_hold run_slave_hold vss 2f
+cw_run run vss 2f
+cw_test_master test_master vss 2f
+cw_test_master_b test_master_b vss 2f
+cw_test_master_hold test_master_hold vss 2f
+cw_test_slave test_slave vss 2f
+cw_test_slave_hold test_slave_hold vss 2f
+cw_test_sampled test_sampled vss 2f
+cw_late1_master late1_master vss 2f
+cw_late1_master_b late1_master_b vss 2f
+cw_late1_master_hold late1_master_hold vss 2f
+cw_late1_slave late1_slave vss 2f
+cw_late1_slave_hold late1_slave_hold vss 2f
+cw_late1 late1 vss 2f
+cw_late2_master late2_master vss 2f
+cw_late2_master_b late2_master_b vss 2f
+cw_late2_master_hold late2_master_hold vss 2f
+cw_late2_slave late2_slave vss 2f
+cw_late2_slave_hold late2_slave_hold vss 2f
+cw_late2 late2 vss 2f
 .ends clkgen

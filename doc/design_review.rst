@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan by reading and hand calculation. A second review of the plan and the
-specification, also by reading, added cases S1 to S4. Each row gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it.
+specification, also by reading, added cases S1 to S4. A review of the first whole circuit, from its
+netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +118,87 @@ the fix or the reason for none, and the test or run that covers it.
      - The modulator bench runs with fixed-seed mismatch.
      - Row dc_mismatch (three seeded samples at ss_cold, xin = 0.5) in CI, and
        ``make modulator-mismatch`` at ss_cold, ss_hot and ff_cold.
+   * - F1
+     - At ff_cold, xin = +0.5, the second virtual ground fell to -0.22 V in steady state each time
+       the left plate of Cs2 dropped from y1 (up to 1.45 V) to VREFN. OTA2 lifts y2 with only its
+       1 uA output bias, so the strays alone backed the step, as in case S1 for int1. No row
+       watched int2.
+     - medium
+     - VREFN reaches Cs2 through a high-resistance poly resistor (0.35 x 150 um), as in int1, so
+       the plate falls slowly enough for OTA2 to follow.
+     - Rows int1_vg_steady and int2_vg_steady (lowest vg1 and vg2 after the 32 settling cycles, at
+       least -0.2 V, every corner) in CI, and ``make modulator-crossings``.
+   * - F2
+     - Reset left y1 and y2 at VREFN, 0.6 V below the centre of y1 and 0.4 V below the comparator
+       threshold, so every start was an overload. At ff_cold, xin = +0.5, y1 reached the supply,
+       vg1 and vg2 fell to -0.30 and -0.45 V, and the loop needed about 15 of its 32 settling
+       cycles.
+     - medium
+     - Both integrators reset to VCM, as set out under F6.
+     - The modulator bench prints y1 and y2 at the first strobe, the peak of y1 over cycles 1 to
+       32 and the lowest virtual grounds over the whole run from reset. These are recorded at the
+       four corners in doc/review_runs.rst.
+   * - F3
+     - Extraction loads d2 and the output of OTA1 and lowers its second pole, while the schematic
+       left only 61.0 deg of charge-transfer margin at ff_cold and 57.5 deg at ss_hot_fastrc
+       against the 55 deg row.
+     - medium
+     - Cc and Rz were chosen again on the extracted OTA1 (Cc 29 x 29 um, 1.70 pF at tt, and Rz
+       144 um, 47 kOhm), with the zero 1.5 to 2.4 times the highest loop unity-gain frequency.
+     - The OTA1 rows on the extracted OTA1 at every corner in CI, and ota1_ac and ota1_loop on it
+       at the crossings (doc/ota1.rst). The block and modulator crossings of doc/review_runs.rst
+       are on the schematic.
+   * - F4
+     - No bench left test mode back into conversion, which a production tester does on every part.
+       A wrong integrator state or a phase cut short at the exit would first show on the tester.
+     - medium
+     - None needed at the sign-off corners, where the exit starts from VCM and the average is
+       within 0.15 %FS. At ff_hot_lowv the simulated exit loses its reset to VCM, through the
+       solver failure in the clkgen flip-flops that doc/review_runs.rst describes.
+     - Bench test_exit (test high for four cycles with clk running, then the sinc2 average of 128
+       cycles after 32 from the fall of test). Row test_exit (within 1 %FS at tt) in CI, and
+       ``make test-exit`` at the four corners, with the same bench at the four crossings.
+   * - F5
+     - No run showed recovery from an input beyond full scale, which electrode offsets and
+       artefacts produce in a biopotential channel. A single-bit second-order loop clips there
+       and must come back.
+     - low
+     - None needed. The loop recovers within the 32 cycles before the average.
+     - ``make overrange`` (xin = +0.9 for 64 cycles, then +0.5, with the sinc2 average from 32
+       cycles after the return) at ss_cold and ff_cold.
+   * - F6
+     - A reset that left y1 at its 0.8 V centre had no reference to do it with, and OTA1 following
+       0.8 V keeps only 0.08 V across its tail at ss_cold. A plate switch that acts while test is
+       high hangs Cf1 (8 pF) on the follower output and moves the output pole below the follower
+       crossover, for an estimated 20 to 30 deg less margin. A reset on rst_n alone leaves every
+       test exit in the overload of F2.
+     - high
+     - Both integrators reset to VCM. Each OTA follows VCM through its reset switch while an NMOS
+       switch holds the virtual-ground plate of its Cf at VREFN. The reset acts while rst_n is low
+       and for one cycle after test falls, never while test is high, and clkgen releases it in
+       steps (rst, prst, crst, then nref).
+     - pm_follower_deg and pm_reset_deg (ota1_loop) and follower_step at every corner, y1 and y2 at
+       the first strobe in the modulator and test_exit benches, and reset_op (both OTA tail
+       voltages in reset) at ss_cold and tt.
+   * - F7
+     - A separate agreement bench would repeat the 12 modulator runs of dc_corners. At about 4 CPU
+       minutes each, and slower with the extracted int1, CI passes its 30-minute aim before DRC,
+       LVS, extraction, the model and the flow are counted.
+     - medium
+     - The agreement row reads the modulator bench (modulator.delta_pct in the locked limits),
+       which runs the transistors, characterises the blocks at the corner and runs the model at
+       the same xin.
+     - Not built yet: comes with the model. The CPU time of each bench is taken from the CI log,
+       and CI must finish within 30 minutes on 8 cores.
+   * - F8
+     - The follower rows are specified on the schematic. Once int1 is drawn, follower_step runs on
+       the extracted int1, which is stricter, and the schematic no longer carries wire loads.
+     - low
+     - None to the bench. The README and the datasheet give the view that each figure comes from.
+     - The results table of README.md names the view of each row.
+   * - F9
+     - The list of drawn devices left out the 20 kOhm resistors and the new reset switches of
+       int1.sp, so LVS of the int1 top cell would have found devices missing from the layout.
+     - low
+     - Every device of int1.sp is drawn, in the top cell or in a leaf cell.
+     - LVS of the int1 top cell in signoff/int1.toml.

@@ -6,7 +6,8 @@ First integrator layout
 layout/int1.py draws the first integrator with klayout.db and writes one GDS file a cell under
 build/gds/ (``make layout``). Every transistor, resistor and MIM unit is a cell from the kit's own
 generator in Magic, and the script places and wires them. The leaf cells are drawn in
-layout/leaves.py and OTA1 in layout/ota1.py (doc/ota1.rst gives its floor plan).
+layout/leaves.py and OTA1 in layout/ota1.py (doc/ota1.rst gives its floor plan). The bias cell is
+drawn too, in layout/bias.py, so that the benches of OTA1 run on extracted netlists only.
 
 Floor plan
 ----------
@@ -22,6 +23,8 @@ row of switch cells runs under both.
   plate switches and the park switch of Cf1, the reset gate from vg1 to y1, and testsw.
 - testsw holds the three transmission gates onto OTA1's positive input (VREFN, VCM and vin), the
   pad gate, and the 20 kOhm pad resistor laid along the row.
+- The bias cell (28.7 x 13.6 um) is a cell of its own outside int1. Its two NMOS mirror rows are in
+  common centroid, with the reference device between the two mirror devices.
 
 Wiring
 ------
@@ -39,7 +42,7 @@ supplies, so that no clock track runs beside the virtual ground.
 Checks
 ------
 
-signoff/int1.toml lists ota1, cap_int1, tgate, nswitch, testsw and int1 with their layouts. Each
+signoff/int1.toml lists bias, ota1, cap_int1, tgate, nswitch, testsw and int1 with their layouts. Each
 has zero errors in the kit's KLayout deck and in Magic's rules, matches its schematic in netgen,
 and is extracted for capacitance only. One row, OTA1's gain from bench ota1_ac, is judged on the
 extracted OTA1 at the four corners. The planted fault tests/faults/cap_int1_extra_unit.patch turns

@@ -115,3 +115,72 @@ Virtual-ground dip at d = 0
   virtual ground still settles within 14 uV before phi2e falls. The resistor's lead in the d = 0
   feedback factor raised that phi2 margin by about 10 degrees, so ota1_loop now runs d = 0 and d = 1
   apart and gives the lower margin, which is d = 1.
+
+OTA1 margin lost on extraction
+------------------------------
+
+- Failure: on the extracted OTA1 the charge-transfer margin fell from 61.0 to 58.2 degrees at
+  ff_cold, and to 54.6 degrees at the ss_hot_fastrc crossing, under the 55 degree row (ota1_loop).
+- Cause: the extracted d1 and d2 carry 166 and 150 fF against the 10 fF estimated, and out about
+  70 fF. Most of it is the pair's 40 um drain strips beside their source strips, 8.7 fF a device.
+  The second pole fell from 1.27 to 1.08 MHz at ff_cold.
+- Fix: Cc from 27 x 27 to 29 x 29 um (1.70 pF at tt) and Rz from 148 to 144 um (47.2 kOhm at tt),
+  chosen from a sweep of drawn and extracted candidates (doc/ota1.rst). The lowest margin is now
+  62.3 degrees at ff_cold and 58.4 degrees at ss_hot_fastrc.
+
+Miller copy check void on extraction
+------------------------------------
+
+- Failure: on the extracted OTA1, ota1_loop printed no zero_ratio at tt and ff_cold, because its
+  copies of Rz and Cc missed the in-place product by 5.3 and 5.8 %, against the 5 % check.
+- Cause: Magic reports Cc's met4 top plate over its met3 bottom plate as 65 fF of wiring beside the
+  MIM device, which the bare MIM copy does not have.
+- Fix: the copy carries the same overlap as a fixed 74 fF capacitor for the 29 x 29 um Cc. The copy
+  now agrees within 0.74 %.
+
+Off-grid wiring in int1
+-----------------------
+
+- Failure: KLayout's deck found 20 off-grid vertices (x.1b) on met2 and met3 in the first int1
+  layout.
+- Cause: the drops from the 20 kOhm resistor were centred on its end pads, whose centres lie on a
+  2.5 nm grid.
+- Fix: Drawing.rect snaps every coordinate to the 5 nm grid.
+
+OTA1 gain row blocked by the bias cell
+--------------------------------------
+
+- Failure: in signoff/int1.toml, row ota1_gain failed with "bias has no layout yet", though it held
+  68.6 dB at ss_hot.
+- Cause: a row of an analog configuration is judged only on extracted netlists, and bench ota1_ac
+  biases OTA1 from the bias cell, which was not drawn.
+- Fix: the bias cell is drawn too (layout/bias.py), and every bench now takes it extracted.
+
+Post-test latch at ff_hot_lowv
+------------------------------
+
+- Failure: at the crossing ff_hot_lowv (ff, 1.7 V, 70 C) clkgen_timing lost the reset cycle after
+  test. rst fell at the clk rise of cycle 12 instead of the fall at 12.5, prst, crst and nref made
+  no post-test step, and nref was high where it must be low. test_exit there left reset with y1 at
+  0.50 V and y2 at 0.15 V, and y1 then reached 1.78 V.
+- Cause: the post-test flip-flops late1 and late2 changed state within one time step of about
+  0.3 ns, before ffck and ffckb had moved. With a 0.2 ns maximum step, or with trtol = 1, the same
+  deck gave the right sequence and the latch outputs moved by less than 60 mV while their clocks
+  overlapped. The latch nodes held device capacitance only, so the transient could step a latch
+  through both states.
+- Tried: squaring ffck and ffckb with three more inverters moved the same failure to ff_cold.
+- Fix: 2 fF of estimated wiring on each of the 24 flip-flop nodes of clkgen, a cell that is not
+  drawn yet. clkgen_timing then gives one post-test cycle at every crossing, and test_exit at
+  ff_hot_lowv leaves reset at VCM.
+
+Virtual-ground rows on the schematic
+------------------------------------
+
+- Failure: once the wire loads of int1 moved to extraction, the modulator bench on the schematic
+  gave vg1 at -0.206 V at tt and -0.234 V at ff_cold_slowrc (xin = +0.5), under the -0.2 V of row
+  int1_vg_steady.
+- Cause: the d = 0 dip of case S1 is backed only by the strays at the virtual ground, and the
+  schematic of int1 now has none. With the former estimates put back it gave -0.170 V at tt.
+- Fix: none to the circuit. The row is judged on the extracted int1, which gives -0.126 V at tt and
+  -0.144 V at ff_cold (``signoff sim signoff/pamsd.toml modulator --at xin=0.5``), and the
+  crossings are recorded on the extracted int1 too.

@@ -132,3 +132,571 @@ ss_cold and xin = +0.5 as row dc_mismatch.
 The estimate moves in steps of 2/4096 of full scale (0.049 %FS), one unit of the sinc2 weights,
 so these errors are zero to five such steps. Power was 19.9 to 22.5 uW over the nominal runs of the
 same target and 19.0 to 22.0 uW over the samples.
+
+Corner crossings
+----------------
+
+crossings/crossings.toml adds four corners that the specification's ranges allow and the sign-off
+set leaves out. The references are the same as at the sign-off corners (VCM 0.6 V, VREFP 1.0 V,
+VREFN 0.2 V).
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_lowv
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+   * - ss_cold_fastrc
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+   * - ss_hot_fastrc
+     - ss
+     - 1.7 V
+     - 70 C
+     - low
+   * - ff_cold_slowrc
+     - ff
+     - 1.9 V
+     - 0 C
+     - high
+
+Every run in this section and in the three that follow is on the schematics, apart from three
+extracted runs named where they are used, and was made before the clkgen repair below. These runs
+passed ``--schematic`` (``SIM_VIEW=--schematic`` on the make targets, whose default is now the drawn
+cells, extracted). OTA1 has the Miller network chosen on its extracted layout (Cc 29 x 29 um, Rz
+144 um). The schematics of int1 and OTA1 carry no wire loads, since their wiring comes from
+extraction, while int2 and OTA2 keep their estimates. The runs that were repeated on the drawn int1
+after the repair are in the last section, "On the drawn first integrator".
+
+Block benches
+~~~~~~~~~~~~~
+
+``make block-crossings RUNS=build/cross`` runs the shortest bench of every block at the four
+crossings. Only follower_step carries rows among these benches. The other figures are set against
+the budgets of the cases above and of doc/clocking.rst.
+
+.. list-table:: Block benches at the crossings, schematic (``make block-crossings RUNS=build/cross``)
+   :header-rows: 1
+   :widths: 26 20 13 13 13 13
+
+   * - Figure (bench)
+     - Row or budget
+     - ff_hot_lowv
+     - ss_cold_fastrc
+     - ss_hot_fastrc
+     - ff_cold_slowrc
+   * - Follower 0.3 to 0.7 V settling, us (follower_step)
+     - follower_rise, at most 20 us
+     - 1.94, met
+     - 1.74, met
+     - 1.89, met
+     - 1.76, met
+   * - Follower 0.7 to 0.3 V settling, us (follower_step)
+     - follower_fall, at most 20 us
+     - 1.28, met
+     - 1.24, met
+     - 1.61, met
+     - 1.52, met
+   * - Reset cycles after test (clkgen_timing)
+     - one
+     - not measured, fails
+     - 1.002
+     - 1.002
+     - 1.001
+   * - Highest phase while test is high, mV (clkgen_timing)
+     - 0.01 at the sign-off corners
+     - 1705, fails
+     - 0.01
+     - 0.01
+     - 0.01
+   * - phi1 fall to phi2 rise, ns (clkgen_timing)
+     -
+     - 19.4
+     - 26.1
+     - 26.1
+     - 14.5
+   * - Slowest decision, ns (comparator_decision)
+     - within phi1 (R9)
+     - 5.7
+     - 30.0
+     - 11.1
+     - 12.7
+   * - Level errors (dacsel_check)
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Cs1 input and VREFP switch, worst kOhm (switch_ron)
+     - 40 kOhm (R6)
+     - 1.69
+     - 25.6
+     - 5.24
+     - 1.25
+   * - Cs2 switch, worst kOhm (switch_ron)
+     - 102 kOhm (R6)
+     - 6.78
+     - 102
+     - 21.0
+     - 5.01
+   * - Analog power, uW (bias_op)
+     -
+     - 19.5
+     - 19.5
+     - 19.5
+     - 21.9
+
+clkgen_timing fails at ff_hot_lowv. The cycle of reset after test is lost: rst falls at the clk rise
+of cycle 12 instead of the fall at 12.5, so prst, crst and nref make no post-test step (the
+measures rb_rst to rb_nref find no edge), phi1 starts one cycle early and nref is high through the
+window where it must be low (reset_nref_max_mv = 1700).
+
+The same deck with the internal nodes saved (copies under build/cross/debug, run with the start-up
+file that signoff writes) shows both post-test flip-flops, late1 and late2, falling at the clk fall
+of cycle 11.5, within 1 ns of each other, while ffck and ffckb pass each other on their slow edges.
+The failure follows the solver rather than the circuit:
+
+- With the time step held to 0.2 ns the deck gives the right sequence at ff_hot_lowv (late1 falls
+  at 12.0 cycles, late2 and rst at 12.5), and the latch outputs move by less than 60 mV while their
+  clocks overlap.
+- Without the ngspice compatibility mode of the start-up file (ngbehavior=hsa) the deck passes.
+- A clkgen that squared ffck and ffckb with three more inverters moved the failure to ff_cold. There
+  late1 and late2 changed state within a single step of 0.34 ns at a clk rise, before either clock
+  of the flip-flops had moved, so that change was not kept.
+
+Copies of the deck pass at ff_hot_lowv with ``.options trtol=1`` beside reltol=1e-4 (26 s, against
+20 s as it stands), and also with a maximum step of 2 ns or 1 ns (45 s and 77 s). They also pass,
+in 17 to 18 s, with 2 fF of estimated wiring on each of the 24 nodes of the four flip-flops in
+clkgen, which gives the solver charge to track there. Both remedies pass at tt and at the other
+three crossings as well, which cover ss_cold, ss_hot and ff_cold for clkgen because it has no
+passives. clkgen now carries those 2 fF, as estimated wiring of a cell that is not drawn yet, and
+the bench is unchanged.
+
+Modulator
+~~~~~~~~~
+
+``make modulator-crossings RUNS=build/cross`` runs the modulator bench at xin = -0.5 and +0.5 at
+every crossing. The same target runs case R6, a 0.9 V input (xin = +0.75) at ss_cold, where the
+input switches are at their highest resistance.
+
+.. list-table:: Modulator at the crossings, schematic (``make modulator-crossings RUNS=build/cross``)
+   :header-rows: 1
+   :widths: 18 8 12 10 14 14 24
+
+   * - Corner
+     - xin
+     - Error, %FS
+     - Power, uW
+     - Lowest vg1 after settling, V
+     - Lowest vg2 after settling, V
+     - Lowest vg1 / vg2 from reset, V
+   * - ff_hot_lowv
+     - -0.5
+     - +0.146
+     - 20.44
+     - -0.034
+     - +0.029
+     - -0.034 / +0.029
+   * - ff_hot_lowv
+     - +0.5
+     - +0.098
+     - 20.41
+     - -0.159
+     - -0.058
+     - -0.159 / -0.058
+   * - ss_cold_fastrc
+     - -0.5
+     - +0.146
+     - 19.98
+     - -0.025
+     - +0.014
+     - -0.025 / +0.014
+   * - ss_cold_fastrc
+     - +0.5
+     - +0.098
+     - 19.94
+     - -0.184
+     - -0.045
+     - -0.184 / -0.045
+   * - ss_hot_fastrc
+     - -0.5
+     - +0.195
+     - 20.04
+     - -0.020
+     - +0.027
+     - -0.020 / +0.027
+   * - ss_hot_fastrc
+     - +0.5
+     - +0.244
+     - 20.00
+     - -0.156
+     - -0.074
+     - -0.156 / -0.074
+   * - ff_cold_slowrc
+     - -0.5
+     - +0.098
+     - 22.56
+     - -0.023
+     - +0.083
+     - -0.023 / +0.083
+   * - ff_cold_slowrc
+     - +0.5
+     - +0.098
+     - 22.52
+     - -0.234, fails
+     - -0.035
+     - -0.234 / -0.035
+   * - ss_cold (R6)
+     - +0.75
+     - 0.000
+     - 19.88
+     - -0.237
+     - -0.104
+     - -0.237 / -0.104
+
+Every error is within 0.25 %FS (rows dc_typical and dc_corners, within 1 %FS, met), power is at most
+22.6 uW (row power, at most 30 uW, met) and the lowest vg2 is -0.104 V (row int2_vg_steady, met).
+Row int1_vg_steady fails at ff_cold_slowrc, xin = +0.5, where the first virtual ground falls to
+-0.234 V. At the R6 input vg1 falls to -0.237 V, which no row covers because the rows stop at xin =
+0.5, and the average is exact, so the four-gate input switches still settle a 0.9 V sample at
+ss_cold.
+
+The dip of vg1 is the d = 0 transfer of case S1, and on this schematic it is deeper than in the
+figures above, which had int1's estimated wire loads. The same tt run at xin = +0.5
+(build/cross/debug, a copy of the modulator-corners deck) gave -0.170 V with the former wire loads
+of int1 put back (80 fF on the left plate of Cs1, 30 fF on vg1, 50 fF on y1 and 50 fF on four other
+nodes), against -0.206 V without them. The former Miller network (Cc 27 x 27 um, Rz 148 um) on the
+present schematic gave -0.206 V as well, so the deeper dip comes from the missing wire loads alone.
+The drawn int1, extracted, gives -0.126 V at tt and -0.144 V at ff_cold (xin = +0.5, ``signoff sim
+signoff/pamsd.toml modulator --corner tt,ff_cold --at xin=0.5 --samples 0 -j 1``), -0.130 V at
+ff_cold_slowrc (``signoff sim crossings/crossings.toml modulator --corner ff_cold_slowrc --at
+xin=0.5 --samples 0 -j 1``) and -0.194 V at the R6 input (``signoff sim signoff/pamsd.toml
+modulator --corner ss_cold --at xin=0.75 --samples 0 -j 1``). The extracted view is the one that CI
+judges the row on. On the schematic, which now has no wiring on vg1, the vg rows read low.
+
+Start from reset (F2, F6)
+-------------------------
+
+Both integrators now reset to VCM. While rst_n is low, and for one cycle after test falls, each OTA
+follows VCM through its reset switch and an NMOS switch holds the virtual-ground plate of its Cf at
+VREFN. clkgen releases the reset in steps: the short opens (rst), the plate leaves VREFN (prst), the
+OTA input leaves VCM (crst) and VREFN is taken back (nref). The modulator bench prints both outputs
+at the first strobe, the peak of y1 over cycles 1 to 32 and the lowest virtual grounds after the
+settling cycles and over the whole run from reset.
+
+.. list-table:: Start from reset, schematic (``signoff sim signoff/pamsd.toml modulator --corner tt,ss_hot,ss_cold,ff_cold --at xin=-0.5,0.5 --samples 0 -j 2 --schematic``)
+   :header-rows: 1
+   :widths: 10 7 10 10 11 13 13 14 12
+
+   * - Corner
+     - xin
+     - y1 at first strobe, V
+     - y2 at first strobe, V
+     - Peak of y1, cycles 1 to 32, V
+     - Lowest vg1 after settling, V
+     - Lowest vg2 after settling, V
+     - Lowest vg1 / vg2 from reset, V
+     - Error, %FS
+   * - tt
+     - -0.5
+     - 0.598
+     - 0.592
+     - 1.198
+     - -0.056
+     - +0.023
+     - -0.056 / +0.023
+     - +0.098
+   * - tt
+     - +0.5
+     - 0.598
+     - 0.592
+     - 1.346
+     - -0.206, fails
+     - -0.082
+     - -0.206 / -0.082
+     - +0.098
+   * - ss_hot
+     - -0.5
+     - 0.599
+     - 0.593
+     - 1.167
+     - -0.020
+     - +0.066
+     - -0.020 / +0.066
+     - +0.146
+   * - ss_hot
+     - +0.5
+     - 0.599
+     - 0.593
+     - 1.448
+     - -0.152
+     - -0.061
+     - -0.152 / -0.061
+     - +0.098
+   * - ss_cold
+     - -0.5
+     - 0.599
+     - 0.593
+     - 1.098
+     - -0.058
+     - +0.023
+     - -0.058 / +0.023
+     - +0.049
+   * - ss_cold
+     - +0.5
+     - 0.599
+     - 0.593
+     - 1.420
+     - -0.166
+     - -0.097
+     - -0.166 / -0.097
+     - 0.000
+   * - ff_cold
+     - -0.5
+     - 0.598
+     - 0.591
+     - 1.242
+     - +0.003
+     - +0.078
+     - +0.003 / +0.078
+     - +0.049
+   * - ff_cold
+     - +0.5
+     - 0.598
+     - 0.591
+     - 1.455
+     - -0.186
+     - -0.037
+     - -0.222 / -0.090
+     - +0.098
+
+Both outputs start within 10 mV of VCM at every corner, and y1 peaks at 1.46 V at most in the
+settling cycles, well below the supply it reached before (1.84 V at ff_cold). Over the whole run
+from reset the virtual grounds reach lower than in steady state only at ff_cold, xin = +0.5, where
+vg1 falls to -0.222 V and vg2 to -0.090 V in the settling cycles. Before the reset to VCM they fell
+to -0.30 and -0.45 V there. The bench does not print the cycle after which y1 stays inside its
+steady range.
+
+Row int1_vg_steady fails at tt, xin = +0.5 (-0.206 V). This is the dip described under the
+crossings above, and it is -0.170 V with int1's former wire loads.
+
+Bench reset_op is the operating point in reset, with every phase low, both OTAs following VCM and
+the plate of each Cf held at VREFN. The tail of OTA1 keeps 0.29 V at ss_cold, against the 0.08 V
+that a reset to 0.8 V would have left it.
+
+.. list-table:: Operating point in reset, schematic (``signoff sim signoff/pamsd.toml reset_op --corner ss_cold,tt -j 1 --schematic``)
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 tail Vsd, V
+     - OTA2 tail Vsd, V
+     - y1, V
+     - y2, V
+     - Across Cf1, V
+     - Across Cf2, V
+   * - ss_cold
+     - 0.290
+     - 0.267
+     - 0.600
+     - 0.600
+     - 0.400
+     - 0.400
+   * - tt
+     - 0.469
+     - 0.446
+     - 0.600
+     - 0.600
+     - 0.400
+     - 0.400
+
+ota1_loop measures OTA1 as the test-mode follower into the pad (pm_follower_deg, the lower of the
+0.3 V and 0.7 V inputs) and as the reset follower with Cf1 hung on its output (pm_reset_deg).
+follower_step runs the 0.3 to 0.7 V steps on the whole modulator in test mode, with the new
+switches in place.
+
+.. list-table:: OTA1 as a follower, schematic (``signoff sim signoff/pamsd.toml follower_step ota1_loop --corner tt,ss_hot,ss_cold,ff_cold -j 1 --schematic``)
+   :header-rows: 1
+
+   * - Corner
+     - pm_follower_deg
+     - pm_reset_deg
+     - Reset crossover, MHz
+     - Follower rise, us
+     - Follower fall, us
+   * - tt
+     - 69.4
+     - 40.5
+     - 1.18
+     - 1.60
+     - 1.42
+   * - ss_hot
+     - 73.9
+     - 43.0
+     - 1.03
+     - 1.31
+     - 1.64
+   * - ss_cold
+     - 76.7
+     - 45.7
+     - 1.10
+     - 1.43
+     - 1.57
+   * - ff_cold
+     - 63.6
+     - 37.5
+     - 1.33
+     - 1.89
+     - 1.23
+
+Rows ota1_pm_follower (at least 45 deg), follower_rise and follower_fall (at most 20 us) are met at
+every corner, and so are ota1_pm, ota1_pm_hold and ota1_zero_ratio from the same runs (65.2 deg,
+73.6 deg and 1.39 at worst). The reset loop has only 37.5 deg at ff_cold. No row holds it, because
+the reset has to deliver a settled level at the release and not a clean step, and y1 at the first
+strobe lies within 3 mV of VCM at every corner.
+
+Test-mode exit (F4)
+-------------------
+
+Bench test_exit holds test high from the start, so OTA1 follows vin onto the pad for four cycles
+with clk running, and then lets it fall in a clk high phase. clkgen takes the fall at the next clk
+fall and holds the integrators in reset for one more cycle. The sinc2 average of the 128 cycles
+after 32 is counted from the clk fall that takes the fall of test, as the test logic counts its
+first window, and the first strobe is in the cycle after the reset cycle.
+
+.. list-table:: Test-mode exit at xin = +0.5, schematic (``make test-exit RUNS=build/cross``)
+   :header-rows: 1
+   :widths: 12 12 14 14 16 16 16
+
+   * - Corner
+     - Error, %FS
+     - y1 at first strobe, V
+     - y2 at first strobe, V
+     - Peak of y1, cycles 1 to 32, V
+     - Lowest vg1 after settling, V
+     - Lowest vg2 after settling, V
+   * - tt
+     - +0.098
+     - 0.598
+     - 0.591
+     - 1.347
+     - -0.205
+     - -0.081
+   * - ss_hot
+     - +0.146
+     - 0.599
+     - 0.594
+     - 1.347
+     - -0.136
+     - -0.027
+   * - ss_cold
+     - 0.000
+     - 0.599
+     - 0.593
+     - 1.420
+     - -0.166
+     - -0.096
+   * - ff_cold
+     - +0.098
+     - 0.598
+     - 0.591
+     - 1.454
+     - -0.223
+     - -0.093
+
+The exit starts from VCM at every corner, as a start from rst_n does, and the average is within
+0.15 %FS (row test_exit, within 1 %FS at tt, met). The lowest virtual grounds over the whole run
+equal those after the settling cycles. vg1 falls below -0.2 V at tt and ff_cold, the same d = 0
+dip as in the modulator bench. No row reads it from this bench.
+
+The same bench at the crossings (``signoff sim crossings/crossings.toml test_exit --corner
+ff_hot_lowv --at xin=0.5 -j 1 --schematic``, and the other three crossings in one more run) gives:
+
+.. list-table:: Test-mode exit at xin = +0.5 at the crossings, schematic
+   :header-rows: 1
+   :widths: 16 12 14 14 16 14 14
+
+   * - Crossing
+     - Error, %FS
+     - y1 at first strobe, V
+     - y2 at first strobe, V
+     - Peak of y1, cycles 1 to 32, V
+     - Lowest vg1 from reset, V
+     - Lowest vg2 from reset, V
+   * - ff_hot_lowv
+     - +0.049
+     - 0.497, fails
+     - 0.146, fails
+     - 1.778
+     - -0.228
+     - -0.245
+   * - ss_cold_fastrc
+     - +0.098
+     - 0.598
+     - 0.591
+     - 1.410
+     - -0.184
+     - -0.096
+   * - ss_hot_fastrc
+     - +0.195
+     - 0.598
+     - 0.590
+     - 1.340
+     - -0.156
+     - -0.029
+   * - ff_cold_slowrc
+     - +0.098
+     - 0.598
+     - 0.593
+     - 1.363
+     - -0.234
+     - -0.036
+
+At ff_hot_lowv the exit loses its reset to VCM. In the cycle after test the integrators are shorted
+with the OTA inputs still at VREFN, so both outputs leave reset at 0.2 V, y1 then runs up to 1.78 V
+above the 1.7 V supply, and the virtual grounds fall to -0.23 and -0.25 V. This is the overload
+of case F2, and the loop has recovered by the time the average starts. Copies of the deck
+(build/cross/debug) start from 0.598 and 0.591 V, peak at 1.45 V and average within 0.195 %FS, both
+with ``.options trtol=1`` (8.1 minutes, against 4.8) and with the 2 fF of flip-flop wiring in clkgen
+(4.5 minutes). The two remedies that mend clkgen_timing mend this run too, so we take it for the
+same solver failure.
+
+Overrange recovery (F5)
+-----------------------
+
+Bench overrange holds xin = +0.9 (vin = 0.96 V) for the 64 cycles after reset and then steps to
++0.5 in the middle of a phi2. The sinc2 average of 128 cycles starts 32 cycles after the step.
+
+.. list-table:: Overrange recovery, schematic (``make overrange RUNS=build/cross``)
+   :header-rows: 1
+
+   * - Corner
+     - Error after the return, %FS
+     - Peak of y1, V
+     - Lowest vg1, V
+     - Lowest vg2, V
+   * - ss_cold
+     - +0.146
+     - 1.508
+     - -0.280
+     - -0.123
+   * - ff_cold
+     - +0.098
+     - 1.500
+     - -0.300
+     - -0.092
+
+The loop comes back within the 32 cycles, and the average after the return is as close to the
+input as at a start from reset. y1 peaks at 1.51 V, below the 1.7 V supply of ss_cold. While the
+input is over range, a d = 0 transfer takes the left plate of Cs1 down by 0.76 V, and vg1 falls to
+-0.28 to -0.30 V, as in case S1 before the 20 kOhm path. The junctions at the virtual ground conduct
+a little in those cycles, which lie outside every average, and the error after the return shows no
+trace of them.

@@ -30,6 +30,7 @@ int1-transfer:
 # holds xin = +0.9 for 64 cycles and averages from 32 cycles after the return to +0.5.
 RUNS ?= build/runs
 SIM_JOBS ?= 3
+SIM_VIEW ?=
 EXIT_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 OVERRANGE_CORNERS ?= ss_cold,ff_cold
 
@@ -37,9 +38,9 @@ OVERRANGE_CORNERS ?= ss_cold,ff_cold
 test-exit:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/pamsd.toml test_exit --corner $(EXIT_CORNERS) --at xin=0.5 -j $(SIM_JOBS) \
-		--out $(RUNS)/test-exit | tee $(RUNS)/test-exit.log
+		$(SIM_VIEW) --out $(RUNS)/test-exit | tee $(RUNS)/test-exit.log
 
 overrange:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/pamsd.toml overrange --corner $(OVERRANGE_CORNERS) -j $(SIM_JOBS) \
-		--out $(RUNS)/overrange | tee $(RUNS)/overrange.log
+		$(SIM_VIEW) --out $(RUNS)/overrange | tee $(RUNS)/overrange.log
