@@ -145,16 +145,16 @@ covers it.
      - medium
      - Cc and Rz were chosen again on the extracted OTA1 (Cc 29 x 29 um, 1.70 pF at tt, and Rz
        144 um, 47 kOhm), with the zero 1.5 to 2.4 times the highest loop unity-gain frequency.
-     - The OTA1 rows on the extracted OTA1 at every corner in CI, and ota1_ac and ota1_loop on it
-       at the crossings (doc/ota1.rst). The block and modulator crossings of doc/review_runs.rst
-       are on the schematic.
+     - The OTA1 rows on the extracted OTA1 at every corner in CI, ota1_ac and ota1_loop on it at
+       the crossings (doc/ota1.rst), and the modulator crossings on the drawn int1
+       (doc/review_runs.rst).
    * - F4
      - No bench left test mode back into conversion, which a production tester does on every part.
        A wrong integrator state or a phase cut short at the exit would first show on the tester.
      - medium
      - None needed at the sign-off corners, where the exit starts from VCM and the average is
-       within 0.15 %FS. At ff_hot_lowv the simulated exit loses its reset to VCM, through the
-       solver failure in the clkgen flip-flops that doc/review_runs.rst describes.
+       within 0.15 %FS. At ff_hot_lowv the simulated exit lost its reset to VCM until the clkgen
+       flip-flop nodes were given estimated wiring (doc/notes.rst).
      - Bench test_exit (test high for four cycles with clk running, then the sinc2 average of 128
        cycles after 32 from the fall of test). Row test_exit (within 1 %FS at tt) in CI, and
        ``make test-exit`` at the four corners, with the same bench at the four crossings.

@@ -42,8 +42,8 @@ supplies, so that no clock track runs beside the virtual ground.
 Checks
 ------
 
-signoff/int1.toml lists bias, ota1, cap_int1, tgate, nswitch, testsw and int1 with their layouts. Each
-has zero errors in the kit's KLayout deck and in Magic's rules, matches its schematic in netgen,
+signoff/int1.toml lists bias, ota1, cap_int1, tgate, nswitch, testsw and int1 with their layouts.
+Each has zero errors in the kit's KLayout deck and in Magic's rules, matches its schematic in netgen,
 and is extracted for capacitance only. One row, OTA1's gain from bench ota1_ac, is judged on the
 extracted OTA1 at the four corners. The planted fault tests/faults/cap_int1_extra_unit.patch turns
 the left dummy of the Cs1 row into a Cs1 unit whose top plate floats, and LVS of cap_int1 must fail.

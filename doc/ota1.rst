@@ -418,6 +418,11 @@ extraction leaves it unchanged. ff_cold has the least margin, as expected. The s
 the same Miller network and no wire loads, gives 3 to 4.5 degrees more in every margin (65.2
 degrees in phi2 at ff_cold, the same runs with --schematic).
 
+signoff/pamsd.toml, as CI runs it, also takes cap_int1, the switch cells, testsw and the bias cell
+extracted. The array's plate overlaps and bottom-plate strays load the output further, and the
+lowest margins there are 60.8 degrees in phi2 and 59.1 degrees as a follower, both at ff_cold, with
+the unity-gain frequency at 1.22 MHz at ss_hot (``bash .ci/run``, figures in the README).
+
 The operating points beside the margins (review case R10) are vg_phi2_v = 0.2002 to 0.2006 V and
 y1_phi2_v = 0.800 to 0.802 V over the corners, and the same in hold (ota1_loop).
 

@@ -365,8 +365,8 @@ input switches are at their highest resistance.
 
 Every error is within 0.25 %FS (rows dc_typical and dc_corners, within 1 %FS, met), power is at most
 22.6 uW (row power, at most 30 uW, met) and the lowest vg2 is -0.104 V (row int2_vg_steady, met).
-Row int1_vg_steady fails at ff_cold_slowrc, xin = +0.5, where the first virtual ground falls to
--0.234 V. At the R6 input vg1 falls to -0.237 V, which no row covers because the rows stop at xin =
+On this schematic, row int1_vg_steady fails at ff_cold_slowrc, xin = +0.5, where the first virtual
+ground falls to -0.234 V. The drawn int1 meets it there (last section). At the R6 input vg1 falls to -0.237 V, which no row covers because the rows stop at xin =
 0.5, and the average is exact, so the four-gate input switches still settle a 0.9 V sample at
 ss_cold.
 
@@ -486,8 +486,9 @@ vg1 falls to -0.222 V and vg2 to -0.090 V in the settling cycles. Before the res
 to -0.30 and -0.45 V there. The bench does not print the cycle after which y1 stays inside its
 steady range.
 
-Row int1_vg_steady fails at tt, xin = +0.5 (-0.206 V). This is the dip described under the
-crossings above, and it is -0.170 V with int1's former wire loads.
+On this schematic, row int1_vg_steady fails at tt, xin = +0.5 (-0.206 V). This is the dip described
+under the crossings above, and it is -0.170 V with int1's former wire loads. The drawn int1, on
+which CI judges the row, gives -0.126 V there (last section).
 
 Bench reset_op is the operating point in reset, with every phase low, both OTAs following VCM and
 the plate of each Cf held at VREFN. The tail of OTA1 keeps 0.29 V at ss_cold, against the 0.08 V
@@ -700,3 +701,266 @@ input is over range, a d = 0 transfer takes the left plate of Cs1 down by 0.76 V
 -0.28 to -0.30 V, as in case S1 before the 20 kOhm path. The junctions at the virtual ground conduct
 a little in those cycles, which lie outside every average, and the error after the return shows no
 trace of them.
+
+On the drawn first integrator
+-----------------------------
+
+These runs repeat the crossings, the R6 case and the test-mode exit after the clkgen repair, on the
+drawn int1, OTA1 and bias cell, extracted, with the other blocks on their schematics. They are the
+make targets as they now stand (``make block-crossings modulator-crossings test-exit overrange``,
+whose view is the drawn cells unless SIM_VIEW is set), and the extra test_exit run ``signoff sim
+crossings/crossings.toml test_exit --corner ff_hot_lowv --at xin=0.5``.
+
+clkgen_timing now gives one post-test reset cycle at every crossing (1.001 to 1.002 cycles), and
+nref stays low in it at ff_hot_lowv (24 uV at most). follower_step on the extracted int1 settles
+in 1.85 to 2.07 us rising and 1.55 to 1.72 us falling at the crossings (rows follower_rise and
+follower_fall, at most 20 us, met). The other block benches do not use a drawn cell and gave the
+figures of the table above.
+
+.. list-table:: Modulator at the crossings and R6, drawn int1 extracted (``make modulator-crossings``)
+   :header-rows: 1
+   :widths: 18 8 12 10 14 14 14
+
+   * - Corner
+     - xin
+     - Error, %FS
+     - Power, uW
+     - y1 and y2 at first strobe, V
+     - Lowest vg1 from reset, V
+     - Lowest vg2 from reset, V
+   * - ff_hot_lowv
+     - -0.5
+     - +0.049
+     - 20.52
+     - 0.594 / 0.590
+     - +0.074
+     - +0.079
+   * - ff_hot_lowv
+     - +0.5
+     - +0.146
+     - 20.48
+     - 0.594 / 0.590
+     - -0.120
+     - -0.053
+   * - ss_cold_fastrc
+     - -0.5
+     - +0.098
+     - 20.05
+     - 0.595 / 0.590
+     - +0.064
+     - +0.024
+   * - ss_cold_fastrc
+     - +0.5
+     - +0.049
+     - 20.01
+     - 0.595 / 0.590
+     - -0.142
+     - -0.081
+   * - ss_hot_fastrc
+     - -0.5
+     - +0.195
+     - 20.11
+     - 0.595 / 0.590
+     - +0.076
+     - +0.067
+   * - ss_hot_fastrc
+     - +0.5
+     - +0.244
+     - 20.07
+     - 0.595 / 0.590
+     - -0.119
+     - -0.069
+   * - ff_cold_slowrc
+     - -0.5
+     - +0.049
+     - 22.64
+     - 0.596 / 0.592
+     - +0.050
+     - +0.089
+   * - ff_cold_slowrc
+     - +0.5
+     - +0.098
+     - 22.60
+     - 0.596 / 0.592
+     - -0.130
+     - -0.089
+   * - ss_cold, R6 (xin = +0.75)
+     - +0.75
+     - +0.049
+     - 19.94
+     - 0.596 / 0.592
+     - -0.194
+     - -0.114
+
+On the drawn int1 every crossing meets rows dc_corners, power, int1_vg_steady and int2_vg_steady,
+and the lowest virtual ground over the whole run from reset equals the one after the settling
+cycles. The R6 input keeps vg1 at -0.194 V. The extracted strays at the virtual ground (94 fF on vg1
+and 50 fF from the Cf1 plate to vss, doc/layout.rst) back the d = 0 step that the schematic, with no
+wiring there, leaves to the junctions.
+
+
+.. list-table:: Start from reset at the sign-off corners, drawn int1 extracted (``bash .ci/run``, rows dc_corners, int1_vg_steady and int2_vg_steady)
+   :header-rows: 1
+   :widths: 12 8 12 16 14 14 14
+
+   * - Corner
+     - xin
+     - Error, %FS
+     - y1 and y2 at first strobe, V
+     - Peak of y1, cycles 1 to 32, V
+     - Lowest vg1 from reset, V
+     - Lowest vg2 from reset, V
+   * - tt
+     - -0.5
+     - +0.098
+     - 0.595 / 0.591
+     - 1.154
+     - +0.063
+     - +0.081
+   * - tt
+     - 0
+     - +0.049
+     - 0.595 / 0.591
+     - 1.245
+     - -0.004
+     - +0.031
+   * - tt
+     - +0.5
+     - +0.098
+     - 0.595 / 0.591
+     - 1.424
+     - -0.126
+     - -0.069
+   * - ss_hot
+     - -0.5
+     - +0.195
+     - 0.596 / 0.592
+     - 1.131
+     - +0.052
+     - +0.070
+   * - ss_hot
+     - 0
+     - +0.098
+     - 0.596 / 0.592
+     - 1.242
+     - +0.007
+     - +0.027
+   * - ss_hot
+     - +0.5
+     - +0.146
+     - 0.596 / 0.592
+     - 1.328
+     - -0.103
+     - -0.063
+   * - ss_cold
+     - -0.5
+     - +0.098
+     - 0.596 / 0.592
+     - 1.064
+     - +0.035
+     - +0.029
+   * - ss_cold
+     - 0
+     - +0.098
+     - 0.596 / 0.592
+     - 1.162
+     - +0.003
+     - +0.028
+   * - ss_cold
+     - +0.5
+     - +0.049
+     - 0.596 / 0.592
+     - 1.409
+     - -0.129
+     - -0.086
+   * - ff_cold
+     - -0.5
+     - +0.098
+     - 0.594 / 0.590
+     - 1.189
+     - +0.073
+     - +0.085
+   * - ff_cold
+     - 0
+     - +0.049
+     - 0.594 / 0.590
+     - 1.265
+     - -0.013
+     - +0.035
+   * - ff_cold
+     - +0.5
+     - +0.049
+     - 0.594 / 0.590
+     - 1.332
+     - -0.144
+     - -0.081
+
+Both outputs leave reset within 11 mV of VCM, y1 peaks at 1.42 V at most in the settling cycles,
+and at every corner and input the lowest virtual grounds over the whole run from reset equal those
+after the settling cycles.
+
+.. list-table:: Test-mode exit at xin = +0.5, drawn int1 extracted (``make test-exit`` and the ff_hot_lowv run)
+   :header-rows: 1
+   :widths: 16 12 16 16 14 14
+
+   * - Corner
+     - Error, %FS
+     - y1 and y2 at first strobe, V
+     - Peak of y1, cycles 1 to 32, V
+     - Lowest vg1 from reset, V
+     - Lowest vg2 from reset, V
+   * - tt
+     - +0.049
+     - 0.595 / 0.591
+     - 1.424
+     - -0.126
+     - -0.073
+   * - ss_hot
+     - +0.098
+     - 0.596 / 0.593
+     - 1.328
+     - -0.103
+     - -0.067
+   * - ss_cold
+     - 0.000
+     - 0.596 / 0.592
+     - 1.410
+     - -0.129
+     - -0.089
+   * - ff_cold
+     - +0.146
+     - 0.594 / 0.590
+     - 1.332
+     - -0.144
+     - -0.083
+   * - ff_hot_lowv
+     - +0.146
+     - 0.594 / 0.590
+     - 1.330
+     - -0.120
+     - -0.053
+
+With the repaired clkgen the exit at ff_hot_lowv starts from VCM as at the other corners, and
+every exit is within 0.15 %FS of the input (row test_exit, within 1 %FS at tt, met).
+
+.. list-table:: Overrange recovery, drawn int1 extracted (``make overrange``)
+   :header-rows: 1
+
+   * - Corner
+     - Error after the return, %FS
+     - Peak of y1, V
+     - Lowest vg1, V
+     - Lowest vg2, V
+   * - ss_cold
+     - +0.146
+     - 1.508
+     - -0.232
+     - -0.108
+   * - ff_cold
+     - +0.098
+     - 1.521
+     - -0.246
+     - -0.087
+
+The drawn int1 recovers as the schematic does, with the same errors, and its strays hold vg1 at
+-0.23 to -0.25 V while the input is over range, against -0.28 to -0.30 V on the schematic.

@@ -21,6 +21,7 @@ tester.
  clk --[clkgen]-- phi1, phi1e, phi2, phi2e, complements, rst, tm     dacsel: phi2 AND bs, phi2 AND NOT bs
  test --[testsw]-- OTA1 follows vin onto aout through 20 kOhm
  In int1, VREFN reaches Cs1 through 20 kOhm, which keeps the virtual ground above -0.2 V at -6 dBFS.
+ In reset, and for one cycle after test, each OTA follows VCM with its Cf plate parked on VREFN.
 ```
 
 Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
@@ -38,33 +39,45 @@ signoff/int1.toml checks the cells in DRC, LVS and extraction.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/pamsd.toml` on the schematics, with junction
-areas and estimated wire loads (no layout is drawn yet). Corners are tt (1.8 V, 27 C), ss_hot
-(1.7 V, 70 C, slow passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast
-passives).
+Every figure below was made by `signoff run signoff/pamsd.toml` in `bash .ci/run` on a clean clone,
+which took 22 minutes on 8 cores. The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and
+testsw, and the bias cell) are simulated as Magic extracts them, with capacitance only, and the
+other blocks on their schematics with junction areas and estimated wire loads. The View column
+says which form the row's own block takes. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
+passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| OTA1 open-loop gain, phi2 load, output 0.3 to 1.3 V | at least 60 dB | 68.6 dB | ss_hot | schematic |
-| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.44 MHz | ss_hot | schematic |
-| OTA1 phase margin, charge transfer | at least 55 deg | 61.0 deg | ff_cold | schematic |
-| OTA1 phase margin, hold | at least 45 deg | 70.0 deg | ff_cold | schematic |
-| OTA1 phase margin, test-mode follower | at least 45 deg | 61.6 deg | ff_cold | schematic |
-| OTA1 nulling zero over the highest loop UGF | at least 1.2 | 1.43 | ss_cold | schematic |
-| OTA2 phase margin, charge transfer | at least 45 deg | 78.8 deg | ff_cold | schematic |
-| OTA2 phase margin, hold | at least 45 deg | 86.7 deg | ff_cold | schematic |
-| OTA2 nulling zero over the highest loop UGF | at least 1.2 | 2.14 | ss_cold | schematic |
-| Sinc2 average error at -0.5, 0, +0.5 FS, tt | within 1 %FS | 0.098 %FS | tt, xin = -0.5 | schematic |
-| Sinc2 average error at -0.5, 0, +0.5 FS, every corner | within 1 %FS | 0.195 %FS | ss_hot, xin = -0.5 | schematic |
-| Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | 0.244 %FS | ss_cold, xin = 0.5 | schematic |
-| Power, supply and references | at most 30 uW | 21.3 uW | tt, xin = 0 | schematic |
-| Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 1.81 us | ff_cold | schematic |
-| Follower 0.7 to 0.3 V settling to 1 mV at 10 pF | at most 20 us | 1.42 us | ss_hot | schematic |
-| Follower offset sigma, 30 samples (stretch) | at most 3 mV | 0.73 mV | tt | schematic |
-| First integrator's lowest virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.174 V | ff_cold | schematic |
+| OTA1 open-loop gain, phi2 load, output 0.3 to 1.3 V | at least 60 dB | 68.6 dB | ss_hot | OTA1 extracted |
+| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.22 MHz | ss_hot | OTA1 extracted |
+| OTA1 phase margin, charge transfer | at least 55 deg | 60.8 deg | ff_cold | OTA1 extracted |
+| OTA1 phase margin, hold | at least 45 deg | 67.5 deg | ff_cold | OTA1 extracted |
+| OTA1 phase margin, test-mode follower | at least 45 deg | 59.1 deg | ff_cold | OTA1 extracted |
+| OTA1 nulling zero over the highest loop UGF | at least 1.2 | 1.49 | ss_cold | OTA1 extracted |
+| OTA2 phase margin, charge transfer | at least 45 deg | 78.7 deg | ff_cold | schematic |
+| OTA2 phase margin, hold | at least 45 deg | 86.2 deg | ff_cold | schematic |
+| OTA2 nulling zero over the highest loop UGF | at least 1.2 | 2.15 | ss_cold | schematic |
+| Sinc2 average error at -0.5, 0, +0.5 FS, tt | within 1 %FS | 0.098 %FS | tt, xin = -0.5 | int1 extracted |
+| Sinc2 average error at -0.5, 0, +0.5 FS, every corner | within 1 %FS | 0.195 %FS | ss_hot, xin = -0.5 | int1 extracted |
+| Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | -0.342 %FS | ss_cold, xin = 0.5 | int1 extracted |
+| Sinc2 average error after a test-mode exit, tt | within 1 %FS | 0.049 %FS | tt, xin = 0.5 | int1 extracted |
+| Power, supply and references | at most 30 uW | 21.4 uW | tt, xin = 0 | int1 extracted |
+| Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 1.99 us | ff_cold | int1 extracted |
+| Follower 0.7 to 0.3 V settling to 1 mV at 10 pF | at most 20 us | 1.64 us | ss_hot | int1 extracted |
+| Follower offset sigma, 30 samples (stretch) | at most 3 mV | 0.64 mV | tt | int1 extracted |
+| First integrator's lowest virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.145 V | ff_cold | int1 extracted |
+| Lowest first virtual ground after 32 cycles, whole modulator | at least -0.2 V | -0.144 V | ff_cold, xin = 0.5 | int1 extracted |
+| Lowest second virtual ground after 32 cycles, whole modulator | at least -0.2 V | -0.086 V | ss_cold, xin = 0.5 | int2 schematic |
 | SNDR at -6 dBFS, model | at least 78 dB | not built | | model |
 | Model against transistors | at most 0.5 %FS | not built | | model |
 | Test logic bench, reset test and flow | | not built | | |
+
+The follower rows are specified on the schematic, and they now run on the extracted int1, which
+is the stricter case. The schematic of int1 no longer carries wire loads, so a run of it with
+`--schematic` reads the virtual grounds lower than the drawn int1 (doc/notes.rst). signoff/int1.toml
+gives SIGNOFF PASS: every drawn cell has zero DRC errors in KLayout's and Magic's rules, matches its
+schematic in netgen and is extracted, and OTA1's gain is met on the extracted OTA1 at every corner.
+Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must.
 
 The rows not yet built, and anything else still open, are listed with their reasons in
 signoff/pending, which CI prints.
