@@ -309,3 +309,100 @@ def test_script_fails_without_signoff_dir():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# TEST-MODE EXIT
+# test falls at 6.25 periods and is taken at the clk fall at 6.5, so cycle 1 starts at 7 periods.
+TEST_FALL = 6.25 * PERIOD
+
+
+def exit_record(path, bits, test=None, integrators=None):
+    test = ramps([(TEST_FALL, 0.0)], 1.8) if test is None else test
+    return modulator_record(path, bits, cycles=175, origin=6, integrators=integrators, extra={"v(test)": test})
+
+
+def measure_exit(path):
+    return modulator.measure_test_exit(*read_record(path, modulator.TEST_EXIT_COLUMNS))
+
+
+EXIT_PLACED = {34: 2, 50: 18, 140: 20}
+
+
+def exit_bits():
+    bits = np.zeros(170, dtype=int)
+    bits[[1, 164]] = 1
+    for bit in EXIT_PLACED:
+        bits[bit - 1] = 1
+    return bits
+
+
+def test_exit_counts_from_the_fall_of_test(tmp_path):
+    path = exit_record(tmp_path / "test_exit.dat", exit_bits())
+    result = measure_exit(path)
+    expected = 2 * sum(EXIT_PLACED.values()) / 4096 - 1
+    assert result["estimate"] == pytest.approx(expected, abs=1e-12)
+    assert result["xin"] == pytest.approx(0.25, abs=1e-12)
+    assert result["error_pct"] == pytest.approx(100 * (expected - 0.25), abs=1e-9)
+    assert result["ones"] == 4
+    # counted from rst_n, the window starts four bits early and reads 44 of 4096
+    from_reset = modulator.measure(*read_record(path, modulator.COLUMNS))
+    assert from_reset["estimate"] == pytest.approx(2 * 44 / 4096 - 1, abs=1e-12)
+
+
+def test_exit_first_strobe_follows_the_reset_cycle(tmp_path):
+    # y1 is 0.5 V through cycle 1, which clkgen holds in reset, and 0.62 V from the middle of it
+    y1 = ramps([(7.5 * PERIOD, 0.62)], 0.5)
+    path = exit_record(tmp_path / "test_exit.dat", placed_bits(), integrators={"v(xdut.y1)": y1})
+    assert measure_exit(path)["y1_first_v"] == pytest.approx(0.62, abs=1e-9)
+
+
+@pytest.mark.parametrize("test, reason", [
+    (ramps([], 1.8), "test never falls"),
+    (ramps([(TEST_FALL, 0.0), (20 * PERIOD, 1.8), (30 * PERIOD, 0.0)], 1.8), "test falls 2 times"),
+    (ramps([(1.25 * PERIOD, 0.0)], 1.8), "before rst_n rises"),
+])
+def test_exit_with_a_wrong_test_fails(tmp_path, test, reason):
+    path = exit_record(tmp_path / "test_exit.dat", placed_bits(), test=test)
+    with pytest.raises(MeasureError, match=reason):
+        measure_exit(path)
+
+
+# OVERRANGE RECOVERY
+# xin = +0.9 in cycles 1 to 64, which start at 3 periods, and +0.5 from the phi2 of cycle 64.
+# The average takes bits 97 to 223.
+OVER_PLACED = {98: 2, 160: 64, 214: 10}
+
+
+def overrange_record(path, bits, cycles=230):
+    vin = ramps([(66.75 * PERIOD, 0.8)], 0.96)
+    return modulator_record(path, bits, cycles=cycles, vin=vin)
+
+
+def measure_over(path):
+    return modulator.measure_overrange(*read_record(path, modulator.OVERRANGE_COLUMNS))
+
+
+def over_bits():
+    """Ones inside the window at known weights, and every bit before it high, which must not count."""
+    bits = np.zeros(230, dtype=int)
+    bits[:96] = 1
+    bits[[224, 226]] = 1
+    for bit in OVER_PLACED:
+        bits[bit - 1] = 1
+    return bits
+
+
+def test_overrange_window_after_the_return(tmp_path):
+    result = measure_over(overrange_record(tmp_path / "overrange.dat", over_bits()))
+    expected = 2 * sum(OVER_PLACED.values()) / 4096 - 1
+    assert result["estimate"] == pytest.approx(expected, abs=1e-12)
+    assert result["xin"] == pytest.approx(0.5, abs=1e-12)
+    assert result["xin_over"] == pytest.approx(0.9, abs=1e-12)
+    assert result["error_pct"] == pytest.approx(100 * (expected - 0.5), abs=1e-9)
+    assert result["ones"] == 96 + 3
+
+
+def test_overrange_short_record_fails(tmp_path):
+    path = overrange_record(tmp_path / "overrange.dat", over_bits(), cycles=200)
+    with pytest.raises(MeasureError, match="223 needed"):
+        measure_over(path)
