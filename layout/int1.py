@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from base import GDS_DIR, Drawing  # noqa: E402
 from bias import draw_bias  # noqa: E402
 from leaves import (boxes, cached, draw_cap_int1, draw_nswitch, draw_testsw, draw_tgate,  # noqa: E402
-                    finish, turned)
+                    finish, offset, turned)
 from ota1 import draw_ota1  # noqa: E402
 
 # FLOOR PLAN
@@ -47,8 +47,8 @@ RSOFT = {"w": 1.0, "l": 60.5}
 
 
 def shifted(port, dx, dy):
-    metal, x1, y1, x2, y2 = port
-    return metal, round(x1 + dx, 3), round(y1 + dy, 3), round(x2 + dx, 3), round(y2 + dy, 3)
+    metal, *box = port
+    return (metal, *offset(box, dx, dy))
 
 
 class Channels:
@@ -133,8 +133,7 @@ def draw_int1(d):
     ota_x0 = ota_box.left * 0.001
     ota_y = round(block_bottom - ota_box.bottom * 0.001, 3)
     ota_risers = sorted(ota_nets, key=lambda name: -ota_ports[name][2])
-    ota_top_port = {name for name, port in ota_ports.items() if name == "vdd" and port[4] >= ota_box.top * 0.001 - 1e-3}
-    column = [name for name, _ in cap_risers] + ["vss_feed", "vdd_feed"] + sorted(ota_top_port) + ota_risers
+    column = [name for name, _ in cap_risers] + ["vss_feed", "vdd_feed", "vdd"] + ota_risers
     column_x = {name: round(cap_right + 1.0 + i * SLOT, 3) for i, name in enumerate(column)}
     column_right = round(cap_right + 1.0 + (len(column) - 1) * SLOT + RISER, 3)
     ota_x = round(column_right + 1.0 - ota_x0, 3)
@@ -214,36 +213,27 @@ def draw_int1(d):
         channels.drop(net, x1, x1 + RISER, rail[0])
     strap = at_cap["vss"]
     channels.drop("vss", strap[1] + 5.0, strap[1] + 5.0 + RISER, strap[2] + 0.5)
-    supply_down(d, cell, channels, at_ota["vss"], "vss", block_bottom)
-    if ota_top_port:
-        x1 = column_x["vdd"]
-        port = at_ota["vdd"]
-        jog = round(ota_y + ota_box.top * 0.001 + 1.0, 3)
-        channels.drop("vdd", x1, x1 + RISER, jog + RISER)
-        d.rect(cell, "met2", x1, jog, port[3] - 1.0, jog + RISER)
-        if port[0] == "met1":
-            d.rect(cell, "met1", port[3] - 3.0, port[4] - 0.5, port[3] - 1.0, jog + RISER)
-            d.cuts(cell, "via", port[3] - 3.0, jog, port[3] - 1.0, jog + RISER)
-        else:
-            d.rect(cell, "met2", port[3] - 3.0, port[4] - 0.5, port[3] - 1.0, jog + RISER)
-    else:
-        supply_down(d, cell, channels, at_ota["vdd"], "vdd", block_bottom)
+
+    # OTA1's straps are met1 along its bottom and top edges. vss drops from the bottom one, and vdd
+    # rises in the column to a jog over the cell and comes down onto the top one.
+    _, x1, _, _, y2 = at_ota["vss"]
+    x1 = round(x1 + 2.0, 3)
+    d.rect(cell, "met1", x1, block_bottom - 1.0, x1 + 2.0, y2)
+    d.cuts(cell, "via", x1, block_bottom - 1.0, x1 + 2.0, block_bottom - 0.4)
+    channels.drop("vss", x1, x1 + 2.0, block_bottom - 0.4)
+    x1 = column_x["vdd"]
+    _, _, _, x2, y2 = at_ota["vdd"]
+    jog = round(ota_y + ota_box.top * 0.001 + 1.0, 3)
+    channels.drop("vdd", x1, x1 + RISER, jog + RISER)
+    d.rect(cell, "met2", x1, jog, x2 - 1.0, jog + RISER)
+    d.rect(cell, "met1", x2 - 3.0, y2 - 0.5, x2 - 1.0, jog + RISER)
+    d.cuts(cell, "via", x2 - 3.0, jog, x2 - 1.0, jog + RISER)
 
     ports = {}
     channels.draw(ports)
     # selnb has no device in int1; its port is kept for the common control bus
     ports["selnb"] = ("met3", 0.0, round(channels.top + 1.0, 3), 1.0, round(channels.top + 1.0 + TRACK, 3))
     return finish(d, cell, ports)
-
-
-def supply_down(d, cell, channels, port, net, block_bottom):
-    """A supply strap on OTA1's bottom edge down to its track."""
-    metal, x1, y1, x2, y2 = port
-    x1 = round(x1 + 2.0, 3)
-    if metal == "met1":
-        d.rect(cell, "met1", x1, block_bottom - 1.0, x1 + 2.0, y2)
-        d.cuts(cell, "via", x1, block_bottom - 1.0, x1 + 2.0, block_bottom - 0.4)
-    channels.drop(net, x1, x1 + 2.0, y2 if metal == "met2" else block_bottom - 0.4)
 
 
 def main():

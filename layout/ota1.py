@@ -76,6 +76,16 @@ class Device:
         return gate_via(self.d, self.cell, pad, downwards)
 
 
+def tied(devices, order):
+    """Each dummy tied off and each other source tied to its ring, then the others with their kind."""
+    for device, kind in zip(devices, order):
+        if kind == "D":
+            device.tie_dummy()
+            continue
+        device.tie_source()
+        yield device, kind
+
+
 def row(d, cell, name, order, x0, y, pitch):
     """Devices of one row, left to right, the first one's well or implant at x0."""
     half = round(d.layout.cell(name).bbox().width() * d.layout.dbu / 2, 3)
@@ -110,11 +120,7 @@ def draw_ota1(d):
 
     # INPUT PAIR
     pair = row(d, cell, pair_cell, PAIR_ORDER, LEFT, PAIR_Y, PAIR_PITCH)
-    for device, kind in zip(pair, PAIR_ORDER):
-        if kind == "D":
-            device.tie_dummy()
-            continue
-        device.tie_source()
+    for device, kind in tied(pair, PAIR_ORDER):
         inn = kind == "A"
         device.gate_via(downwards=not inn)
         device.drain_via(PAIR_Y + (3.0 if inn else -3.0))
@@ -140,11 +146,7 @@ def draw_ota1(d):
 
     # CURRENT SOURCES
     units = row(d, cell, unit_cell, UNIT_ORDER, LEFT, UNIT_Y, UNIT_PITCH)
-    for device, kind in zip(units, UNIT_ORDER):
-        if kind == "D":
-            device.tie_dummy()
-            continue
-        device.tie_source()
+    for device, kind in tied(units, UNIT_ORDER):
         device.gate_via(downwards=True)
         device.drain_via(UNIT_Y + (1.5 if kind == "T" else -1.5))
     pad = units[1].bottom_pad
@@ -170,11 +172,7 @@ def draw_ota1(d):
 
     # MIRROR LOAD
     mirror = row(d, cell, mirror_cell, MIRROR_ORDER, LEFT, MIRROR_Y, MIRROR_PITCH)
-    for device, kind in zip(mirror, MIRROR_ORDER):
-        if kind == "D":
-            device.tie_dummy()
-            continue
-        device.tie_source()
+    for device, kind in tied(mirror, MIRROR_ORDER):
         _, gy1, _, gy2 = device.gate_via(downwards=False)
         if kind == "L":
             x1, x2 = device.drain_via(MIRROR_Y + 1.0)
