@@ -142,7 +142,7 @@ Off-grid wiring in int1
 -----------------------
 
 - Failure: KLayout's deck found 20 off-grid vertices (x.1b) on met2 and met3 in the first int1
-  layout.
+  layout (``signoff run`` with ``--only drc,lvs,pex`` on the drawn cells).
 - Cause: the drops from the 20 kOhm resistor were centred on its end pads, whose centres lie on a
   2.5 nm grid.
 - Fix: Drawing.rect snaps every coordinate to the 5 nm grid.
@@ -150,8 +150,8 @@ Off-grid wiring in int1
 OTA1 gain row blocked by the bias cell
 --------------------------------------
 
-- Failure: in signoff/int1.toml, row ota1_gain failed with "bias has no layout yet", though it held
-  68.6 dB at ss_hot.
+- Failure: in ``signoff run signoff/int1.toml``, row ota1_gain failed with "bias has no layout
+  yet", though it held 68.6 dB at ss_hot.
 - Cause: a row of an analog configuration is judged only on extracted netlists, and bench ota1_ac
   biases OTA1 from the bias cell, which was not drawn.
 - Fix: the bias cell is drawn too (layout/bias.py), and every bench now takes it extracted.
@@ -160,7 +160,7 @@ Post-test latch at ff_hot_lowv
 ------------------------------
 
 - Failure: at the crossing ff_hot_lowv (ff, 1.7 V, 70 C) clkgen_timing lost the reset cycle after
-  test. rst fell at the clk rise of cycle 12 instead of the fall at 12.5, prst, crst and nref made
+  test (``make block-crossings``, and test_exit at ff_hot_lowv from crossings/crossings.toml). rst fell at the clk rise of cycle 12 instead of the fall at 12.5, prst, crst and nref made
   no post-test step, and nref was high where it must be low. test_exit there left reset with y1 at
   0.50 V and y2 at 0.15 V, and y1 then reached 1.78 V.
 - Cause: the post-test flip-flops late1 and late2 changed state within one time step of about
@@ -171,12 +171,13 @@ Post-test latch at ff_hot_lowv
 - Tried: squaring ffck and ffckb with three more inverters moved the same failure to ff_cold.
 - Fix: 2 fF of estimated wiring on each of the 24 flip-flop nodes of clkgen, a cell that is not
   drawn yet. clkgen_timing then gives one post-test cycle at every crossing, and test_exit at
-  ff_hot_lowv leaves reset at VCM.
+  ff_hot_lowv leaves reset at VCM (the same runs, doc/review_runs.rst).
 
 Virtual-ground rows on the schematic
 ------------------------------------
 
 - Failure: once the wire loads of int1 moved to extraction, the modulator bench on the schematic
+  (``make modulator-crossings`` and the modulator at the sign-off corners, with ``--schematic``)
   gave vg1 at -0.206 V at tt and -0.234 V at ff_cold_slowrc (xin = +0.5), under the -0.2 V of row
   int1_vg_steady.
 - Cause: the d = 0 dip of case S1 is backed only by the strays at the virtual ground, and the

@@ -98,7 +98,8 @@ configuration in signoff/, and prints signoff/pending. CI (`.ci/run`) runs the s
 
 `signoff` is a tool the project needs. It judges what the project builds, and its last line is the
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+pending list. `make test` ends with SIGNOFF PASS for signoff/int1.toml and SIGNOFF OPEN for
+signoff/pamsd.toml, whose open rows are the model's and the test logic's.
 
 Longer runs outside CI are make targets, whose results are recorded in doc/: `make ota-corners`,
 `ota-crossings`, `ota-follower-op`, `ota-noise`, `bias-op`, `clkgen-corners`,
