@@ -1,4 +1,4 @@
-from leaves import boxes, cached, finish
+from leaves import boxes, cached, finish, strip_via
 from ota1 import row
 
 # DEVICES
@@ -29,17 +29,6 @@ VBP_Y = 7.4
 LOW_VIA = UPPER_Y - 3.0     # cascode strips down to the channel
 HIGH_VIA = UPPER_Y + 2.0    # xrefc drain up to its gates
 EDGE = 0.4              # width of the left-edge ports
-
-
-def strip_via(d, cell, strip, y, outwards):
-    """Via pair on a source or drain strip at height y, the strip widened away from the gate."""
-    x1, _, x2, _ = strip
-    if outwards == "left":
-        x1 = round(x2 - 0.26, 3)
-    else:
-        x2 = round(x1 + 0.26, 3)
-    d.cuts(cell, "via", x1, y - 0.3, x2, y + 0.3)
-    return x1, x2
 
 
 def track_via(d, cell, x1, x2, track):

@@ -62,15 +62,22 @@ def terminals(d, device):
     return left, right, gate, bottom, top
 
 
-def strip_via(d, cell, strip):
-    """Via pair at the middle of a 0.23 um source or drain strip, widened outwards for the via enclosure."""
-    x1, y1, x2, y2 = strip
-    y = (y1 + y2) / 2
-    if x1 < 0:
+def strip_via(d, cell, strip, y, outwards):
+    """Via pair on a 0.23 um source or drain strip at height y, the strip widened to the left or
+    right for the via enclosure."""
+    x1, _, x2, _ = strip
+    if outwards == "left":
         x1 = round(x2 - 0.26, 3)
     else:
         x2 = round(x1 + 0.26, 3)
     d.cuts(cell, "via", x1, y - 0.3, x2, y + 0.3)
+    return x1, x2
+
+
+def middle_via(d, cell, strip):
+    """strip_via at the middle of a switch's strip, widened away from the gate."""
+    y = (strip[1] + strip[3]) / 2
+    x1, x2 = strip_via(d, cell, strip, y, "left" if strip[0] < 0 else "right")
     return x1, x2, round(y, 3)
 
 
@@ -108,8 +115,8 @@ def draw_nswitch(d):
 
     # channel terminals
     ports = {}
-    ax1, ax2, y = strip_via(d, cell, left)
-    bx1, bx2, _ = strip_via(d, cell, right)
+    ax1, ax2, y = middle_via(d, cell, left)
+    bx1, bx2, _ = middle_via(d, cell, right)
     d.rect(cell, "met2", -HALF_WIDTH, y - PIN / 2, ax2, y + PIN / 2)
     d.rect(cell, "met2", bx1, y - PIN / 2, HALF_WIDTH, y + PIN / 2)
     ports["a"] = ("met2", -HALF_WIDTH, y - PIN / 2, ax1, y + PIN / 2)
@@ -147,10 +154,10 @@ def draw_tgate(d):
 
     # channel terminals, joined on met2 and brought out at mid-height
     ports = {}
-    ax1, ax2, n_mid = strip_via(d, cell, n_left)
-    _, _, p_mid = strip_via(d, cell, p_left)
-    bx1, bx2, _ = strip_via(d, cell, n_right)
-    strip_via(d, cell, p_right)
+    ax1, ax2, n_mid = middle_via(d, cell, n_left)
+    _, _, p_mid = middle_via(d, cell, p_left)
+    bx1, bx2, _ = middle_via(d, cell, n_right)
+    middle_via(d, cell, p_right)
     d.rect(cell, "met2", ax1, n_mid - 0.3, ax2, p_mid + 0.3)
     d.rect(cell, "met2", bx1, n_mid - 0.3, bx2, p_mid + 0.3)
     d.rect(cell, "met2", -HALF_WIDTH, middle - PIN / 2, ax2, middle + PIN / 2)

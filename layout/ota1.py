@@ -1,4 +1,4 @@
-from leaves import boxes, cached, finish, gate_via, offset
+from leaves import boxes, cached, finish, gate_via, offset, strip_via
 
 # DEVICES
 PAIR = dict(w=40, l=0.5, nf=1)
@@ -67,9 +67,7 @@ class Device:
 
     def drain_via(self, y):
         """Via to met2 on the drain strip at height y, the strip widened outwards."""
-        x1, _, x2, _ = self.drain
-        self.d.cuts(self.cell, "via", x1, y - 0.3, round(x1 + 0.26, 3), y + 0.3)
-        return x1, round(x1 + 0.26, 3)
+        return strip_via(self.d, self.cell, self.drain, y, "right")
 
     def gate_via(self, downwards):
         pad = self.bottom_pad if downwards else self.top_pad
