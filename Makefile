@@ -24,6 +24,8 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+		echo "== run time of each bench, $$config"; \
+		$(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

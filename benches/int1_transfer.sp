@@ -32,7 +32,7 @@ xint1 vdd 0 vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb
 xint2 vdd 0 vbp y1 vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb y2 vg2 int2
 cpad aout 0 10p
 
-.save v(vg1) v(y1) v(phi2e) v(vin_src) v(vrefp_src) v(vrefn_src)
+.save v(vg1) v(y1) v(y2) v(phi2e) v(vin_src) v(vrefp_src) v(vrefn_src)
 .tran 10n {7.5*tclk}
 
 .control
@@ -63,6 +63,14 @@ meas tran vgmin0 min v(vg1) from=$&ta to=$&tend3
 meas tran vgmin1 min v(vg1) from=$&tb to=$&tend4
 meas tran vgmax1 max v(vg1) from=$&tb to=$&tend4
 meas tran vinx find v(vin_src) at=$&ta
+
+* RESET LEVELS AND SETTLING TIME
+* Cycle 1 strobes y2 at 3 tclk, so both outputs are read just before it.
+let t_release = 2.95*tc
+meas tran y1reset find v(y1) at=$&t_release
+meas tran y2reset find v(y2) at=$&t_release
+meas tran phi2e_width trig v(phi2e) val=0.9 rise=3 targ v(phi2e) val=0.9 fall=3
+let phi2e_width_us = phi2e_width*1e6
 meas tran vpx find v(vrefp_src) at=$&tb
 meas tran vnx find v(vrefn_src) at=$&ta
 * the change of the Cf1 voltage in cycles 3 (d = 0) and 4 (d = 1), against the ideal
@@ -90,5 +98,8 @@ echo "vg_settle_d1_mv = $&settle_d1"
 echo "vg_min_d0_v = $&vgmin0"
 echo "vg_min_d1_v = $&vgmin1"
 echo "vg_max_d1_v = $&vgmax1"
+echo "y1_reset_v = $&y1reset"
+echo "y2_reset_v = $&y2reset"
+echo "phi2e_width_us = $&phi2e_width_us"
 .endc
 .end

@@ -124,6 +124,9 @@ let ti = i(vprb)/(1 - i(vprb))
 let tloop = (tv*ti - 1)/(2 + tv + ti)
 let tdb = vdb(tloop)
 let tph = 180/pi*cph(tloop)
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_d0.dat tdb tph
 meas ac crossover_hz when tdb=0 cross=1
 meas ac crossover_deg find tph at=crossover_hz
 let pm = 180 + crossover_deg

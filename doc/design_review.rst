@@ -37,20 +37,21 @@ covers it.
      - medium
      - The output stage carries 6.5 uA, and OTA1 is designed for 1.5 MHz at ss_hot.
      - int1_transfer (vin 0.4 to 0.8 V, d forced to 0 and to 1, virtual ground 20 ns before the
-       fall of phi2e against its settled value), ``make int1-transfer``. The model's SNDR at
-       ss_hot comes with the model.
+       fall of phi2e against its settled value), ``make int1-transfer``. The model takes each
+       corner's transfer error from the same bench, and row sndr judges its SNDR at ss_hot too.
    * - R4
      - A shift that straddles a window end reads bits of two counts.
      - medium
      - A hold register is loaded at each window end and copied at the first shift edge.
-     - Not built yet: comes with the test logic and its bench.
+     - Cases r4_shift_3_before, r4_shift_1_before, r4_shift_at_end, r4_shift_1_after,
+       r4_test_pulse and r4_reset_in_readout of logic_tb (row logic_bench).
    * - R5
      - The sinc2 estimate moves up to 0.44 % FS per mV of offset difference, and a signed
        difference passes a lone max by being negative.
      - medium
      - agreement prints the absolute difference, and the model takes int1's offset from a
        transistor run at the same corner.
-     - Not built yet: comes with the model and the agreement bench.
+     - Row agreement (modulator.delta_pct) at xin = -0.5, 0 and +0.5 at every corner.
    * - R6
      - A W/L = 20 gate is about 200 kOhm near 0.9 V at ss_cold, so a 4 pF sample misses by 11 %.
      - medium
@@ -61,7 +62,8 @@ covers it.
      - OTA1 thermal noise sampled over the loop bandwidth is 4.4 to 4.8 uV, not 3 uV.
      - low
      - The noise budget books it, and the NMOS mirror is placed in strong inversion.
-     - Not built yet: the .noise estimate comes with the model bench.
+     - Bench model prints ota1_inband_uv with its thermal and flicker parts, an estimate from
+       .noise at each corner (doc/model.rst).
    * - R8
      - The bias left out its PMOS branch, and a stacked NMOS cascode has no room at ss_cold.
      - low
@@ -157,7 +159,9 @@ covers it.
        flip-flop nodes were given estimated wiring (doc/notes.rst).
      - Bench test_exit (test high for four cycles with clk running, then the sinc2 average of 128
        cycles after 32 from the fall of test). Row test_exit (within 1 %FS at tt) in CI, and
-       ``make test-exit`` at the four corners, with the same bench at the four crossings.
+       ``make test-exit`` at the four corners, with the same bench at the four crossings. The
+       tester's exit followed by a readout is in cases f4_exit_from_reset, f4_exit_after_4 and
+       f4_exit_after_100 of logic_tb (row logic_bench).
    * - F5
      - No run showed recovery from an input beyond full scale, which electrode offsets and
        artefacts produce in a biopotential channel. A single-bit second-order loop clips there
@@ -188,8 +192,8 @@ covers it.
      - The agreement row reads the modulator bench (modulator.delta_pct in the locked limits),
        which runs the transistors, characterises the blocks at the corner and runs the model at
        the same xin.
-     - Not built yet: comes with the model. The CPU time of each bench is taken from the CI log,
-       and CI must finish within 30 minutes on 8 cores.
+     - The run time of each bench, which ``make test`` prints in the CI log, is kept in
+       doc/review_runs.rst.
    * - F8
      - The follower rows are specified on the schematic. Once int1 is drawn, follower_step runs on
        the extracted int1, which is stricter, and the schematic no longer carries wire loads.

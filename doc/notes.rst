@@ -185,3 +185,72 @@ Virtual-ground rows on the schematic
 - Fix: none to the circuit. The row is judged on the extracted int1, which gives -0.126 V at tt and
   -0.144 V at ff_cold (``signoff sim signoff/pamsd.toml modulator --at xin=0.5``), and the
   crossings are recorded on the extracted int1 too.
+
+Model input taken as its default
+--------------------------------
+
+- Failure: the first agreement run (``signoff sim signoff/pamsd.toml modulator --corner tt --at
+  xin=0.5``) gave delta_pct = 50, with the model's sinc2 average at 0.001 against 0.501 on the
+  transistors.
+- Cause: xin reached iverilog as the repr of a NumPy float (``np.float64(0.5)``). iverilog reported
+  the -P value as invalid on stderr, exited with 0 and ran the model at its default xin of 0.
+- Fix: measure/model.py passes each value as a plain float and fails on any error that the
+  compiler prints. A test runs the model with a NumPy input. The model then gave 0.500488 against
+  0.500977, 0.049 %FS.
+
+Slew rate read on the plate edge
+--------------------------------
+
+- Failure: the first OTA1 slew figures at tt were 120 V/us rising and 16.5 V/us falling
+  (ota1_slew), far above what 6.5 uA can drive into the integrator.
+- Cause: the window for each rate ran from the middle of one plate edge to the middle of the next,
+  so it took the feedthrough of the 5 ns edge through Cs1 and Cf1 as slewing.
+- Fix: each rate is read only while the plate has settled within 2 % of its swing. OTA1 then gives
+  3.4 V/us rising and 1.3 V/us falling at tt.
+
+Reset test without a reset edge
+-------------------------------
+
+- Failure: reset_tb reported two unknown outputs.
+- Cause: the testbench held rst_n low from time zero, so the asynchronous reset of the flip-flops
+  never saw an edge. This was a bench error, not a design one.
+- Fix: rst_n starts unknown and falls at 1 ns, as at power-up. No output is then unknown.
+
+Hold repair stopped after the clock tree
+----------------------------------------
+
+- Failure: the flow of pamsd_test stopped in hold repair with RSZ-0060 (maximum buffer count)
+  after adding 102 buffers.
+- Cause: the SDC applied its 0.5 ns clock uncertainty to hold as well as to setup, on top of a
+  0.2 ns hold margin.
+- Fix: 0.1 ns of uncertainty for hold (0.5 ns for setup) and HOLD_SLACK_MARGIN = 0.1. The flow now
+  adds four hold buffers.
+
+Flow without a final layout
+---------------------------
+
+- Failure: flow/run_flow.sh stopped at the route target, so there was no 6_final.odb or SPEF for
+  the timing check.
+- Cause: the make target.
+- Fix: the script runs the flow to its finish target.
+
+Test logic bench against the constraints
+----------------------------------------
+
+- Failure: logic_tb changed the tester's inputs a quarter period after the clk fall, while the SDC
+  budgets them a fifth of the period after the rise, so the bench tested timing that the flow does
+  not close.
+- Cause: the bench was written before the constraints.
+- Fix: the bench drives rst_n, test and shift a fifth of the period after the clk rise and strobes
+  sdo a fifth before the next rise, and each R4 case is placed by the clk rise that copies the hold
+  register.
+
+OTA1's in-band noise against the stretch SNDR
+---------------------------------------------
+
+- Failure: the model gives 80.63 dB SNDR at ss_cold (bench model, seed 7), under the 81 dB of the
+  stretch row, and 81.18 to 81.85 dB at the other corners.
+- Cause: OTA1's in-band input noise of 7.5 uV (5.2 uV sampled thermal and 5.3 uV flicker at
+  ss_cold), with the quantisation noise of the 0.5 and 0.25 gains, leaves no margin at 81 dB.
+- Fix: none yet, first attempt. A larger input pair would lower the flicker part but moves the
+  drawn OTA1 and its Miller network. The binding 78 dB row is met at every corner.

@@ -964,3 +964,67 @@ every exit is within 0.15 %FS of the input (row test_exit, within 1 %FS at tt, m
 
 The drawn int1 recovers as the schematic does, with the same errors, and its strays hold vg1 at
 -0.23 to -0.25 V while the input is over range, against -0.28 to -0.30 V on the schematic.
+
+Sign-off run time (F7)
+----------------------
+
+The run time of each bench comes from the times of the files in its run folders
+(scripts/bench_times.py), which ``make test`` prints after each ``signoff run``. Each run is one
+ngspice or Icarus process on one thread, except that the modulator bench runs its block
+characterisation beside the transistor run and the model bench runs its three int1_transfer
+inputs side by side. The table is from ``signoff run signoff/pamsd.toml -j 8`` on 8 cores, with the
+characterisation still run after the transistors. Its spec check took 1074 s and its faults 616 s
+(the faults with other runs on the machine). The same run ended in SIGNOFF PASS.
+
+.. list-table:: Run time of each bench of signoff/pamsd.toml, s
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total
+     - Longest
+   * - modulator
+     - 15
+     - 5945
+     - 425
+   * - model
+     - 4
+     - 635
+     - 163
+   * - follower_offset
+     - 30
+     - 309
+     - 12
+   * - test_exit
+     - 1
+     - 241
+     - 241
+   * - follower_step
+     - 4
+     - 133
+     - 36
+   * - int1_transfer
+     - 4
+     - 120
+     - 37
+   * - flow
+     - 1
+     - 76
+     - 76
+   * - ota1_loop
+     - 4
+     - 9
+     - 2
+   * - ota1_ac
+     - 4
+     - 5
+     - 1
+   * - logic
+     - 1
+     - 3
+     - 3
+   * - ota2_loop
+     - 4
+     - 2
+     - 1
+

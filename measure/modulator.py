@@ -183,3 +183,11 @@ def measure_overrange(time, columns):
         "vg1_run_min_v": extreme(time, columns["v(xdut.vg1)"], time[0], time[-1], largest=False),
         "vg2_run_min_v": extreme(time, columns["v(xdut.vg2)"], time[0], time[-1], largest=False),
     }
+
+
+def agreement_pct(model_estimate, transistor_estimate):
+    """Absolute difference of two sinc2 averages, in percent of full scale."""
+    values = [float(model_estimate), float(transistor_estimate)]
+    if not all(np.isfinite(values)) or not all(-1.0 <= value <= 1.0 for value in values):
+        raise MeasureError(f"a sinc2 average outside -1 to 1: {values}")
+    return 100 * abs(values[0] - values[1])

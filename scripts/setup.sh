@@ -9,7 +9,7 @@ fi
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -q
 apt-get install -y -q --no-install-recommends make patch
-python3 -m pip install --no-cache-dir -q pytest numpy
+python3 -m pip install --no-cache-dir -q pytest numpy matplotlib
 
 for tool in ngspice magic netgen signoff python3 make patch; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is missing" >&2; exit 1; }

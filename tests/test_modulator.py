@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, modulator, read_record
-from records import ROOT, run_post as run_script, write_record
+from records import ROOT, write_record
 
 PERIOD = 1 / 256e3
 EDGE = 10e-9
@@ -260,19 +261,17 @@ def test_inverted_references_fail(tmp_path):
         modulator.measure(time, columns)
 
 
-# SCRIPT
+# FIGURES
 
-def test_script_prints_figures(tmp_path):
+def test_figures_of_a_record(tmp_path):
     modulator_record(tmp_path / "modulator.dat", placed_bits())
-    result = run_script("modulator_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    printed = figures(result.stdout)
-    assert list(printed) == ["error_pct", "power_uw", "ones", "estimate", "xin", "supply_uw", "refs_uw",
-                             "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
-                             "vg1_run_min_v", "vg2_run_min_v"]
-    assert printed["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
-    assert printed["power_uw"] == pytest.approx(19.7, abs=1e-3)
-    assert printed["ones"] == 7
+    measured = modulator.measure(*read_record(tmp_path / "modulator.dat", modulator.COLUMNS))
+    assert list(measured) == ["error_pct", "power_uw", "ones", "estimate", "xin", "supply_uw", "refs_uw",
+                              "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
+                              "vg1_run_min_v", "vg2_run_min_v"]
+    assert measured["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
+    assert measured["power_uw"] == pytest.approx(19.7, abs=1e-3)
+    assert measured["ones"] == 7
 
 
 @pytest.mark.parametrize("damage, reason", [
@@ -282,7 +281,7 @@ def test_script_prints_figures(tmp_path):
     ("garbled", "not a number"),
     ("short", "159 bits"),
 ])
-def test_script_fails_on_bad_record(tmp_path, damage, reason):
+def test_bad_record_fails(tmp_path, damage, reason):
     path = tmp_path / "modulator.dat"
     if damage == "missing column":
         modulator_record(path, placed_bits(), drop=["v(bs)"])
@@ -295,20 +294,25 @@ def test_script_fails_on_bad_record(tmp_path, damage, reason):
         path.write_text("\n".join(lines) + "\n")
     elif damage == "short":
         modulator_record(path, placed_bits(), stop=162.4 * PERIOD)
-    result = run_script("modulator_post.py", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert reason in result.stderr
+    with pytest.raises(MeasureError, match=re.escape(reason)):
+        modulator.measure(*read_record(path, modulator.COLUMNS))
 
 
-def test_script_fails_without_signoff_dir():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "benches/modulator_post.py"], cwd=ROOT, env=environment,
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_XIN"])
+def test_bench_fails_without_its_corner(tmp_path, missing):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VCM="0.6",
+                       SIGNOFF_VREFP="1.0", SIGNOFF_VREFN="0.2", SIGNOFF_XIN="0.5")
+    del environment[missing]
+    result = subprocess.run([sys.executable, "benches/modulator_bench.py"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "SIGNOFF_DIR" in result.stderr
+    assert missing in result.stderr
+    assert len(result.stderr.splitlines()) == 1
 
 
 # TEST-MODE EXIT
@@ -363,7 +367,7 @@ def test_exit_first_strobe_follows_the_reset_cycle(tmp_path):
 ])
 def test_exit_with_a_wrong_test_fails(tmp_path, test, reason):
     path = exit_record(tmp_path / "test_exit.dat", placed_bits(), test=test)
-    with pytest.raises(MeasureError, match=reason):
+    with pytest.raises(MeasureError, match=re.escape(reason)):
         measure_exit(path)
 
 

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import bench, characterise, model, spectrum  # noqa: E402
+
+XIN_POINTS = [-0.5, 0.0, 0.5]  # the first integrator's transfer error, fitted over the -6 dBFS swing
+AMPLITUDE = 0.5  # -6 dBFS
+FREQUENCY = 250.0
+SEED = 7
+OSR = 128
+BAND = (3.9, 1000.0)
+DECIMALS = {"sndr_db": 2, "ota1_inband_uv": 3, "ota1_thermal_uv": 3, "ota1_flicker_uv": 3, "ktc1_uv": 3}
+
+
+def ota1_inband(params):
+    """OTA1's noise in the band, input-referred, estimated from .noise: the white part as the first
+    integrator samples it over its closed-loop bandwidth, shared over the Nyquist band, and the
+    flicker part integrated over the band."""
+    beta = params["cf1"] / (params["cf1"] + params["cs1"] + params["ota1_cin"])
+    sampled = params["ota1_white"] ** 2 * math.pi / 2 * beta * params["ota1_ugf"]
+    flicker = params["ota1_flicker"] * math.log(BAND[1] / BAND[0])
+    return math.sqrt(sampled / OSR), math.sqrt(flicker)
+
+
+def measure(corner):
+    params = corner.model_params()
+    params.update({"cs1": 4.0e-12, "cf1": 8.0e-12})
+    params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
+    params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
+                                                 XIN_POINTS))
+
+    bits = model.run({**params, "noise": 1, "seed": SEED}, corner.folder / "model",
+                     spectrum.SETTLING + spectrum.POINTS, amplitude=AMPLITUDE, frequency=FREQUENCY)
+    thermal, flicker = ota1_inband(params)
+    boltzmann = 1.380649e-23
+    ktc1 = math.sqrt(2 * boltzmann * (corner.temp + 273.15) / params["cs1"] / OSR)
+    print("# noise figures are estimates from .noise, since ngspice has no periodic noise analysis")
+    return {"sndr_db": spectrum.bitstream_sndr_db(bits),
+            "ota1_inband_uv": 1e6 * math.hypot(thermal, flicker),
+            "ota1_thermal_uv": 1e6 * thermal, "ota1_flicker_uv": 1e6 * flicker, "ktc1_uv": 1e6 * ktc1}
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(measure, DECIMALS))

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import bench, characterise, model, modulator, read_record, spice  # noqa: E402
+
+DECK = ROOT / "benches" / "modulator.sp"
+DECIMALS = {"error_pct": 4, "power_uw": 3, "delta_pct": 4, "estimate": 6, "model_estimate": 6, "xin": 6,
+            "supply_uw": 3, "refs_uw": 3, **{name: 4 for name in modulator.VOLTAGE_FIGURES}}
+
+
+def measure(corner):
+    if corner.xin is None:
+        raise modulator.MeasureError("SIGNOFF_XIN not set, the bench runs at a row's xin")
+
+    # TRANSISTORS, WITH THE BLOCKS AT THIS CORNER BESIDE THEM
+    # The block runs take a fifth of the modulator's time, so they run on a second core.
+    deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(spice.run, deck, corner.folder, "modulator", [])
+        params = corner.model_params()
+        params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
+        params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
+                                                     [corner.xin]))
+        transistors.result()
+    figures = modulator.measure(*read_record(corner.folder / "modulator.dat", modulator.COLUMNS))
+
+    # MODEL FROM RESET AT THE SAME INPUT
+    # Transistors are silent in a transient, so the model runs without noise.
+    bits = model.run({**params, "noise": 0}, corner.folder / "model", modulator.BITS, xin_dc=figures["xin"])
+    model_estimate = modulator.sinc2_estimate(bits)
+
+    return {"error_pct": figures.pop("error_pct"), "power_uw": figures.pop("power_uw"),
+            "delta_pct": modulator.agreement_pct(model_estimate, figures["estimate"]),
+            "model_estimate": model_estimate, "model_ones": int(bits.sum()), **figures}
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(measure, DECIMALS))

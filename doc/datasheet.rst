@@ -1,0 +1,343 @@
+pamsd datasheet
+===============
+
+pamsd is a second-order, single-bit, discrete-time switched-capacitor delta-sigma modulator on
+SKY130 for the biopotential channel of a wearable patch chip. It samples at 256 kHz, and with OSR
+128 its band is 1 kHz. The loop is two delaying integrators with distributed feedback and gains of
+0.5 and 0.25, single-ended about VCM = 0.6 V, with a full scale of plus or minus 0.4 V between the
+references VREFP = 1.0 V and VREFN = 0.2 V. The first integrator samples on 4 pF and integrates on
+8 pF of MIM capacitance, and each integrator uses a two-stage Miller OTA with a PMOS input pair and
+a nulling resistor, with Cc and Rz chosen from the extracted OTA1 at every corner. A StrongARM
+comparator with an SR latch gives the bitstream bs.
+
+A test mode turns the first OTA into a unity follower of vin onto the analog pad aout through
+20 kOhm, and the test logic pamsd_test counts the ones of the bitstream over 1024-cycle windows for
+a serial readout by a production tester.
+
+Pins
+----
+
+.. list-table:: Modulator (circuits/pamsd.sp)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - vin
+     - analog in
+     - input, VCM plus or minus 0.4 V full scale
+   * - vcm, vrefp, vrefn
+     - analog in
+     - common mode 0.6 V and references 1.0 V and 0.2 V from off-chip sources
+   * - ibias
+     - analog in
+     - 0.5 uA bias current into the cell
+   * - clk
+     - digital in
+     - 256 kHz sampling clock, phi1 while high
+   * - rst_n
+     - digital in
+     - reset, active low, taken at the clk fall
+   * - test
+     - digital in
+     - test mode, taken at the clk fall
+   * - bs
+     - digital out
+     - bitstream, valid from the latch decision after each clk rise until the next
+   * - aout
+     - analog out
+     - follower output in test mode, through 20 kOhm, for a pad of up to 10 pF
+
+.. list-table:: Test logic (rtl/pamsd_test.sv)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the modulator's clock, the only clock domain
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - test
+     - in
+     - holds both counters at zero while high
+   * - bs
+     - in
+     - bitstream, sampled at the clk fall
+   * - shift
+     - in
+     - readout enable, taken at the clk rise
+   * - sdo
+     - out
+     - serial count, MSB first, changes after the clk rise
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.7 V
+     - 70 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.7 V
+     - 0 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.9 V
+     - 0 C
+     - low
+
+Every corner has VCM = 0.6 V, VREFP = 1.0 V, VREFN = 0.2 V and 0.5 uA into ibias. The benches
+feed each source through its own resistance (100 Ohm for vin and the references, 50 Ohm for the
+clock and digital inputs) with 5 ns edges.
+
+Readout
+-------
+
+The test logic takes bs at each clk fall. Counting starts at the clk fall that takes the release
+(rst_n high, or test low), and the first window holds bits 33 to 1056, the next 1057 to 2080, and
+so on. At each window end the 11-bit count is loaded into a hold register. At the first clk rise
+with shift high, the shift register copies the hold register and sdo shows its MSB. Each further
+rise with shift high shifts one bit, so a readout of 11 rises always gives one whole count, even
+when shift rises on either side of a window end. While test is high both counters stay at zero.
+The tester drives rst_n, test and shift up to 781 ns (a fifth of the period) after the clk rise and
+strobes sdo up to 781 ns before the next rise, which is what flow/constraint.sdc budgets.
+
+A count n over a window estimates the input as xin = 2 n / 1024 - 1 of full scale.
+
+Results
+-------
+
+.. list-table:: Results of the sign-off run of 2026-12-25 (``signoff run signoff/pamsd.toml -j 8``)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - View
+   * - OTA1 open-loop gain, phi2 load
+     - at least 60 dB
+     - 68.6 dB
+     - ss_hot
+     - OTA1 extracted
+   * - OTA1 unity-gain frequency, phi2 load
+     - at least 1 MHz
+     - 1.22 MHz
+     - ss_hot
+     - OTA1 extracted
+   * - OTA1 phase margin, charge transfer
+     - at least 55 deg
+     - 60.8 deg
+     - ff_cold
+     - OTA1 extracted
+   * - OTA1 phase margin, hold
+     - at least 45 deg
+     - 67.5 deg
+     - ff_cold
+     - OTA1 extracted
+   * - OTA1 phase margin, test-mode follower
+     - at least 45 deg
+     - 59.1 deg
+     - ff_cold
+     - OTA1 extracted
+   * - OTA1 nulling zero over the highest loop unity-gain frequency
+     - at least 1.2
+     - 1.49
+     - ss_cold
+     - OTA1 extracted
+   * - OTA2 phase margin, charge transfer
+     - at least 45 deg
+     - 78.7 deg
+     - ff_cold
+     - schematic
+   * - OTA2 phase margin, hold
+     - at least 45 deg
+     - 86.2 deg
+     - ff_cold
+     - schematic
+   * - OTA2 nulling zero over the highest loop unity-gain frequency
+     - at least 1.2
+     - 2.15
+     - ss_cold
+     - schematic
+   * - Sinc2 average error at -0.5, 0 and +0.5 FS, tt
+     - within 1 %FS
+     - 0.098 %FS
+     - tt, xin = -0.5
+     - int1 extracted
+   * - Sinc2 average error at -0.5, 0 and +0.5 FS, every corner
+     - within 1 %FS
+     - 0.195 %FS
+     - ss_hot, xin = -0.5
+     - int1 extracted
+   * - Sinc2 average error with mismatch, 3 seeded samples
+     - within 1 %FS
+     - -0.342 %FS
+     - ss_cold, xin = 0.5
+     - int1 extracted
+   * - Sinc2 average error after a test-mode exit
+     - within 1 %FS
+     - 0.049 %FS
+     - tt, xin = 0.5
+     - int1 extracted
+   * - Power, supply, references and bias
+     - at most 30 uW
+     - 21.4 uW
+     - tt, xin = 0
+     - int1 extracted
+   * - SNDR at -6 dBFS, 250 Hz, OSR 128
+     - at least 78 dB
+     - 80.63 dB
+     - ss_cold
+     - model
+   * - SNDR at -6 dBFS, stretch
+     - at least 81 dB
+     - 80.63 dB (missed)
+     - ss_cold
+     - model
+   * - Model against transistors, sinc2 average
+     - at most 0.5 %FS
+     - 0.098 %FS
+     - tt, xin = 0
+     - model and int1 extracted
+   * - Follower 0.3 to 0.7 V settling to 1 mV at 10 pF
+     - at most 20 us
+     - 1.99 us
+     - ff_cold
+     - int1 extracted
+   * - Follower 0.7 to 0.3 V settling to 1 mV at 10 pF
+     - at most 20 us
+     - 1.64 us
+     - ss_hot
+     - int1 extracted
+   * - Follower offset sigma, 30 samples, stretch
+     - at most 3 mV
+     - 0.64 mV
+     - tt
+     - int1 extracted
+   * - Lowest first virtual ground, d = 0 at the -6 dBFS peak
+     - at least -0.2 V
+     - -0.145 V
+     - ff_cold, xin = 0.5
+     - int1 extracted
+   * - Lowest first virtual ground after 32 cycles
+     - at least -0.2 V
+     - -0.144 V
+     - ff_cold, xin = 0.5
+     - int1 extracted
+   * - Lowest second virtual ground after 32 cycles
+     - at least -0.2 V
+     - -0.086 V
+     - ss_cold, xin = 0.5
+     - int2 schematic
+   * - Test logic, mismatched readouts in logic_tb
+     - none
+     - 0
+     - Icarus
+     - RTL
+   * - Test logic, outputs unknown after reset
+     - none
+     - 0
+     - Icarus
+     - RTL
+   * - Test logic, worst setup slack, 5 % derate
+     - at least 0 ns
+     - 1168.6 ns
+     - slow
+     - routed layout
+   * - Test logic, worst hold slack, 5 % derate
+     - at least 0 ns
+     - 0.119 ns
+     - fast
+     - routed layout
+   * - Test logic, detailed-router violations
+     - none
+     - 0
+     -
+     - routed layout
+
+The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
+nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
+draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
+
+.. list-table:: Model at each corner (bench model, seed 7); noise is an estimate from .noise, input-referred over 3.9 Hz to 1 kHz
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, dB
+     - OTA1 in-band noise, uV
+     - sampled thermal part, uV
+     - flicker part, uV
+     - kT/C of Cs1, uV
+   * - tt
+     - 81.54
+     - 7.54
+     - 5.61
+     - 5.04
+     - 4.02
+   * - ss_hot
+     - 81.85
+     - 7.57
+     - 5.84
+     - 4.81
+     - 4.30
+   * - ss_cold
+     - 80.63
+     - 7.46
+     - 5.23
+     - 5.31
+     - 3.84
+   * - ff_cold
+     - 81.18
+     - 7.68
+     - 5.57
+     - 5.29
+     - 3.84
+
+The stretch row of 81 dB is missed at ss_cold by 0.37 dB and stays listed in signoff/pending.
+
+Plots
+-----
+
+.. figure:: model_spectrum.png
+
+   Model output spectrum, 250 Hz at -6 dBFS, at the corner with the lowest SNDR (bench model).
+
+.. figure:: ota1_loop_gain.png
+
+   OTA1 loop gain in charge transfer with d = 0 at ff_cold, on the extracted OTA1 (bench
+   ota1_loop).
+
+.. figure:: follower_step.png
+
+   Test-mode follower step from 0.3 to 0.7 V and back at a 10 pF pad, extracted int1, at each
+   corner (bench follower_step).
+
+.. figure:: int1_layout.png
+
+   Layout of the first integrator (layout/int1.py, ``make layout-png``).
+
+The plots are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
+of ``signoff run signoff/pamsd.toml``.

@@ -1,0 +1,8 @@
+# REPAIR AFTER THE TREE
+# SDC_FILE is no longer set at this stage, so the constraints come in under PAMSD_SDC.
+set ::clock_tree_built 1
+source $::env(PAMSD_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -25,7 +25,8 @@ tester.
 ```
 
 Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po, in circuits/. The design notes are in doc/: the OTAs and their compensation in
+res_high_po, in circuits/. The datasheet is doc/datasheet.rst. The design notes are in doc/: the
+loop model and its characterisation in doc/model.rst, the OTAs and their compensation in
 doc/ota1.rst, the clock generator, comparator and DAC select in doc/clocking.rst, the runs behind
 the review findings in doc/review_runs.rst, the review table in doc/design_review.rst and the
 failures met on the way in doc/notes.rst.
@@ -39,53 +40,65 @@ signoff/int1.toml checks the cells in DRC, LVS and extraction.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/pamsd.toml` in `bash .ci/run` on a clean clone,
-which took 22 minutes on 8 cores. The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and
-testsw, and the bias cell) are simulated as Magic extracts them, with capacitance only, and the
-other blocks on their schematics with junction areas and estimated wire loads. The View column
+Every figure below was made by `signoff run signoff/pamsd.toml -j 8` on 8 cores on 2026-12-25,
+the command that `make test` and `bash .ci/run` run, and doc/datasheet.rst gives the same table.
+The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and testsw, and the bias cell) are
+simulated as Magic extracts them, with capacitance only, and the other blocks on their schematics
+with junction areas and estimated wire loads. The model takes its parameters from block runs at the
+same corner, of the same netlists (doc/model.rst). The View column
 says which form the row's own block takes. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
 passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| OTA1 open-loop gain, phi2 load, output 0.3 to 1.3 V | at least 60 dB | 68.6 dB | ss_hot | OTA1 extracted |
+| OTA1 open-loop gain, phi2 load | at least 60 dB | 68.6 dB | ss_hot | OTA1 extracted |
 | OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.22 MHz | ss_hot | OTA1 extracted |
 | OTA1 phase margin, charge transfer | at least 55 deg | 60.8 deg | ff_cold | OTA1 extracted |
 | OTA1 phase margin, hold | at least 45 deg | 67.5 deg | ff_cold | OTA1 extracted |
 | OTA1 phase margin, test-mode follower | at least 45 deg | 59.1 deg | ff_cold | OTA1 extracted |
-| OTA1 nulling zero over the highest loop UGF | at least 1.2 | 1.49 | ss_cold | OTA1 extracted |
+| OTA1 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 1.49 | ss_cold | OTA1 extracted |
 | OTA2 phase margin, charge transfer | at least 45 deg | 78.7 deg | ff_cold | schematic |
 | OTA2 phase margin, hold | at least 45 deg | 86.2 deg | ff_cold | schematic |
-| OTA2 nulling zero over the highest loop UGF | at least 1.2 | 2.15 | ss_cold | schematic |
-| Sinc2 average error at -0.5, 0, +0.5 FS, tt | within 1 %FS | 0.098 %FS | tt, xin = -0.5 | int1 extracted |
-| Sinc2 average error at -0.5, 0, +0.5 FS, every corner | within 1 %FS | 0.195 %FS | ss_hot, xin = -0.5 | int1 extracted |
+| OTA2 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 2.15 | ss_cold | schematic |
+| Sinc2 average error at -0.5, 0 and +0.5 FS, tt | within 1 %FS | 0.098 %FS | tt, xin = -0.5 | int1 extracted |
+| Sinc2 average error at -0.5, 0 and +0.5 FS, every corner | within 1 %FS | 0.195 %FS | ss_hot, xin = -0.5 | int1 extracted |
 | Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | -0.342 %FS | ss_cold, xin = 0.5 | int1 extracted |
-| Sinc2 average error after a test-mode exit, tt | within 1 %FS | 0.049 %FS | tt, xin = 0.5 | int1 extracted |
-| Power, supply and references | at most 30 uW | 21.4 uW | tt, xin = 0 | int1 extracted |
+| Sinc2 average error after a test-mode exit | within 1 %FS | 0.049 %FS | tt, xin = 0.5 | int1 extracted |
+| Power, supply, references and bias | at most 30 uW | 21.4 uW | tt, xin = 0 | int1 extracted |
+| SNDR at -6 dBFS, 250 Hz, OSR 128 | at least 78 dB | 80.63 dB | ss_cold | model |
+| SNDR at -6 dBFS, stretch | at least 81 dB | 80.63 dB (missed) | ss_cold | model |
+| Model against transistors, sinc2 average | at most 0.5 %FS | 0.098 %FS | tt, xin = 0 | model and int1 extracted |
 | Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 1.99 us | ff_cold | int1 extracted |
 | Follower 0.7 to 0.3 V settling to 1 mV at 10 pF | at most 20 us | 1.64 us | ss_hot | int1 extracted |
-| Follower offset sigma, 30 samples (stretch) | at most 3 mV | 0.64 mV | tt | int1 extracted |
-| First integrator's lowest virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.145 V | ff_cold | int1 extracted |
-| Lowest first virtual ground after 32 cycles, whole modulator | at least -0.2 V | -0.144 V | ff_cold, xin = 0.5 | int1 extracted |
-| Lowest second virtual ground after 32 cycles, whole modulator | at least -0.2 V | -0.086 V | ss_cold, xin = 0.5 | int2 schematic |
-| SNDR at -6 dBFS, model | at least 78 dB | not built | | model |
-| Model against transistors | at most 0.5 %FS | not built | | model |
-| Test logic bench, reset test and flow | | not built | | |
+| Follower offset sigma, 30 samples, stretch | at most 3 mV | 0.64 mV | tt | int1 extracted |
+| Lowest first virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.145 V | ff_cold, xin = 0.5 | int1 extracted |
+| Lowest first virtual ground after 32 cycles | at least -0.2 V | -0.144 V | ff_cold, xin = 0.5 | int1 extracted |
+| Lowest second virtual ground after 32 cycles | at least -0.2 V | -0.086 V | ss_cold, xin = 0.5 | int2 schematic |
+| Test logic, mismatched readouts in logic_tb | none | 0 | Icarus | RTL |
+| Test logic, outputs unknown after reset | none | 0 | Icarus | RTL |
+| Test logic, worst setup slack, 5 % derate | at least 0 ns | 1168.6 ns | slow | routed layout |
+| Test logic, worst hold slack, 5 % derate | at least 0 ns | 0.119 ns | fast | routed layout |
+| Test logic, detailed-router violations | none | 0 |  | routed layout |
 
 The follower rows are specified on the schematic, and they now run on the extracted int1, which
 is the stricter case. The schematic of int1 no longer carries wire loads, so a run of it with
 `--schematic` reads the virtual grounds lower than the drawn int1 (doc/notes.rst). signoff/int1.toml
 gives SIGNOFF PASS: every drawn cell has zero DRC errors in KLayout's and Magic's rules, matches its
 schematic in netgen and is extracted, and OTA1's gain is met on the extracted OTA1 at every corner.
-Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must.
+Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. The planted faults of
+signoff/pamsd.toml are caught too: the DAC select swapped fails dc_typical (-150 to -50 %FS), OTA1's
+output stage drawn with 4 of its 13 current units takes the model to 24.5 to 41.0 dB through the
+characterisation and fails sndr, and a test-logic window one cycle short fails logic_bench (358
+mismatched readouts).
 
-The rows not yet built, and anything else still open, are listed with their reasons in
+The one row still unmet, the stretch SNDR at ss_cold, is listed with its figure and reason in
 signoff/pending, which CI prints.
 
 ## Running it
 
-The tools come with the EDA image of this machine kind (ngspice, Magic, Netgen, signoff, and
-Python 3 with NumPy and the klayout module).
+The tools come with the EDA image of this machine kind (ngspice, Magic, Netgen, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, signoff, and Python 3 with NumPy and the
+klayout module). scripts/setup.sh adds make, patch, pytest and Matplotlib.
 These two commands do all the set-up on a fresh machine and then run the main job, the modulator
 at tt from reset with xin = 0.25 (override with `XIN=`), printing its sinc2 average (`estimate`),
 its error and its power:
@@ -94,18 +107,21 @@ its error and its power:
     bash scripts/setup.sh && make test
 
 The second runs the pytest tests of the measurement code and then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. CI (`.ci/run`) runs the same.
+configuration in signoff/, prints the run time of each bench (scripts/bench_times.py) and prints
+signoff/pending. CI (`.ci/run`) runs the same.
 
 `signoff` is a tool the project needs. It judges what the project builds, and its last line is the
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. `make test` ends with SIGNOFF PASS for signoff/int1.toml and SIGNOFF OPEN for
-signoff/pamsd.toml, whose open rows are the model's and the test logic's.
+pending list. `make test` ends with SIGNOFF PASS for signoff/int1.toml and for signoff/pamsd.toml.
+The stretch SNDR row, missed at ss_cold, gates nothing and stays printed from signoff/pending.
 
 Longer runs outside CI are make targets, whose results are recorded in doc/: `make ota-corners`,
 `ota-crossings`, `ota-follower-op`, `ota-noise`, `bias-op`, `clkgen-corners`,
 `comparator-corners`, `comparator-levels`, `dacsel-corners`, `switch-ron`, `int1-transfer` and
 `modulator-mismatch`, with `test-exit`, `overrange`, `block-crossings` and `modulator-crossings`
-for the review findings, and `layout-png` for the picture above. The crossing targets also run at
+for the review findings, `layout-png` for the picture above, `datasheet-plots` for the plots of
+the datasheet from the last sign-off run, and `logic` and `flow` for the test logic's testbenches
+and its OpenROAD run. The crossing targets also run at
 corners outside the specification's set, which crossings/crossings.toml adds to the sign-off
 configuration; CI does not run that file.
 
@@ -114,15 +130,18 @@ configuration; CI does not run that file.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: the leaf cells, and int1.sp, int2.sp and pamsd.sp above them |
-| benches/ | ngspice decks, and the post scripts that compute figures from what they write |
-| measure/ | the measurement code of the post scripts |
+| benches/ | ngspice decks and the scripts of the command benches; benches/char/ characterises the blocks for the model, benches/logic/ holds the Icarus testbenches of the test logic |
+| measure/ | the measurement code of the benches, the characterisation and the model runs |
+| model/ | the real-number loop model and its testbench |
+| rtl/ | the test logic pamsd_test |
+| flow/ | the OpenROAD-flow-scripts set-up of pamsd_test and its bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| scripts/ | set-up, the generator of the capacitor arrays, and the table of the int1 transfer runs |
+| scripts/ | set-up, the generator of the capacitor arrays, the table of the int1 transfer runs, the datasheet plots and the bench run times |
 | crossings/ | a configuration that adds the crossing corners, for make targets outside CI |
 | mk/ | make targets for the layout and for the runs outside CI |
 | layout/ | the klayout.db script that draws int1, its leaf cells and the bias cell |
-| doc/ | design notes, review records and the layout picture |
+| doc/ | the datasheet, design notes, review records, the layout picture and the plots |
 
 The leaf cells are bias, ota1, ota2, tgate, cap_int1, cap_int2, clkgen, comparator, dacsel and
 testsw, and one more, nswitch. The right-plate switches of the sampling capacitors and the plate
