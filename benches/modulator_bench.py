@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,17 +16,16 @@ def measure(corner):
     if corner.xin is None:
         raise modulator.MeasureError("SIGNOFF_XIN not set, the bench runs at a row's xin")
 
-    # TRANSISTORS, WITH THE BLOCKS AT THIS CORNER BESIDE THEM
-    # The block runs take a fifth of the modulator's time, so they run on a second core.
+    # TRANSISTORS
     deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(spice.run, deck, corner.folder, "modulator", [])
-        params = corner.model_params()
-        params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
-        params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
-                                                     [corner.xin]))
-        transistors.result()
+    spice.run(deck, corner.folder, "modulator", needed=[])
     figures = modulator.measure(*read_record(corner.folder / "modulator.dat", modulator.COLUMNS))
+
+    # BLOCKS AT THIS CORNER
+    params = corner.model_params()
+    params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
+    params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
+                                                 [corner.xin]))
 
     # MODEL FROM RESET AT THE SAME INPUT
     # Transistors are silent in a transient, so the model runs without noise.

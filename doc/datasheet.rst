@@ -278,6 +278,12 @@ Results
      -
      - routed layout
 
+The test logic's timing comes from one run of the stock OpenROAD-flow-scripts flow on sky130hd
+(flow/run_flow.sh), timed in OpenROAD with the ss_100C_1v60 and ff_n40C_1v95 Liberty files and a
+derate of 0.95 early and 1.05 late. The flow extracts one SPEF at nominal parasitics, so both
+corners take the same wire loads. The route violations are the detailed router's last count in its
+log, and no separate DRC of the routed logic was run.
+
 The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
 nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
 draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).

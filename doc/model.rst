@@ -101,9 +101,7 @@ Benches
   power_uw. The transistor run is noiseless, so the model runs without noise there.
 
 Both benches are command benches that list every cell, and each runs its own characterisation,
-because benches share no results. The modulator bench runs its block characterisation on a second
-core beside the transistor run, and the model bench runs its three int1_transfer inputs side by
-side, each as its own single-threaded ngspice process. In a mismatch sample (row dc_mismatch) the characterisation
+because benches share no results. Each runs one single-threaded ngspice process at a time. In a mismatch sample (row dc_mismatch) the characterisation
 decks draw their own mismatch, not that of the modulator's devices, so delta_pct there compares two
 different samples. The agreement row is judged on nominal transistors only. The comparator offset
 is found on a ramp of 64 mV first and then on one of 4 mV, so that a mismatch sample's offset of

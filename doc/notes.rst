@@ -254,3 +254,15 @@ OTA1's in-band noise against the stretch SNDR
   ss_cold), with the quantisation noise of the 0.5 and 0.25 gains, leaves no margin at 81 dB.
 - Fix: none yet, first attempt. A larger input pair would lower the flicker part but moves the
   drawn OTA1 and its Miller network. The binding 78 dB row is met at every corner.
+
+Comparator offset beyond the ramp in a mismatch sample
+------------------------------------------------------
+
+- Failure: row dc_mismatch gave no value in the first whole run (``signoff run
+  signoff/pamsd.toml``), because the modulator bench stopped at ss_cold, sample 1, with "the
+  decision changes 0 times on the ramp up".
+- Cause: the comparator's offset ramp spanned 1 mV each way about VCM, and that sample's comparator
+  carries about -10.5 mV of mismatch offset.
+- Fix: a coarse ramp of 32 mV each way, then a fine one of 2 mV each way about the coarse threshold.
+  The sample then gives -10.5 mV, and the three samples of dc_mismatch give -0.342 to +0.098 %FS
+  (``signoff sim signoff/pamsd.toml modulator --corner ss_cold --samples 3 --at xin=0.5``).

@@ -970,10 +970,8 @@ Sign-off run time (F7)
 
 The run time of each bench comes from the times of the files in its run folders
 (scripts/bench_times.py), which ``make test`` prints after each ``signoff run``. Each run is one
-ngspice or Icarus process on one thread, except that the modulator bench runs its block
-characterisation beside the transistor run and the model bench runs its three int1_transfer
-inputs side by side. The table is from ``signoff run signoff/pamsd.toml -j 8`` on 8 cores, with the
-characterisation still run after the transistors. Its spec check took 1074 s and its faults 616 s
+ngspice, Icarus or OpenROAD process at a time on one thread (the flow takes two). The table is
+from ``signoff run signoff/pamsd.toml -j 8`` on 8 cores. Its spec check took 1074 s and its faults 616 s
 (the faults with other runs on the machine). The same run ended in SIGNOFF PASS.
 
 .. list-table:: Run time of each bench of signoff/pamsd.toml, s

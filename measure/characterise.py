@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -142,11 +141,10 @@ def characterise_int1(header, netlist, folder, xins):
     """The first integrator's transfer error for d = 0 and 1 against x, the output levels at
     release and the settling time, from the int1_transfer deck at each input of xins."""
     needed = ["other_error_d0_mv", "other_error_d1_mv", "y1_reset_v", "y2_reset_v", "phi2e_width_us"]
-    # one ngspice process for each input, side by side
-    decks = [spice.compose(INT1_DECK, header, netlist, bench.CELLS, {"xin": xin}) for xin in xins]
-    with ThreadPoolExecutor(max_workers=max(1, len(decks))) as pool:
-        runs = list(pool.map(lambda index: spice.run(decks[index], Path(folder) / f"x{index}", "int1_transfer",
-                                                     needed), range(len(decks))))
+    runs = []
+    for index, xin in enumerate(xins):
+        deck = spice.compose(INT1_DECK, header, netlist, bench.CELLS, {"xin": xin})
+        runs.append(spice.run(deck, Path(folder) / f"x{index}", "int1_transfer", needed))
     params = {}
     for d in (0, 1):
         fit = transfer_error_fit(xins, [run[f"other_error_d{d}_mv"] * 1e-3 for run in runs])
