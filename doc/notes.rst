@@ -266,3 +266,16 @@ Comparator offset beyond the ramp in a mismatch sample
 - Fix: a coarse ramp of 32 mV each way, then a fine one of 2 mV each way about the coarse threshold.
   The sample then gives -10.5 mV, and the three samples of dc_mismatch give -0.342 to +0.098 %FS
   (``signoff sim signoff/pamsd.toml modulator --corner ss_cold --samples 3 --at xin=0.5``).
+
+CI time with the block runs beside the transistors
+--------------------------------------------------
+
+- Failure: with the modulator bench running its block characterisation on a second process beside
+  the transistor run, and the model bench running its three int1_transfer inputs side by side, CI on
+  a clean clone took 36 min 14 s and 196 CPU minutes, with 1521 s in the spec check.
+- Cause: under ``-j 8`` the extra processes put up to twice as many ngspice runs as cores on the
+  machine, and the runs slowed each other more than the overlap saved.
+- Fix: one process a bench again. CI then took 31 min 52 s and 158 CPU minutes (doc/review_runs.rst),
+  still 1.9 minutes over the 30-minute aim, which the 15 modulator runs of 6 to 8 minutes each
+  under load set.
+

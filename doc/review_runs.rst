@@ -969,12 +969,16 @@ Sign-off run time (F7)
 ----------------------
 
 The run time of each bench comes from the times of the files in its run folders
-(scripts/bench_times.py), which ``make test`` prints after each ``signoff run``. Each run is one
-ngspice, Icarus or OpenROAD process at a time on one thread (the flow takes two). The table is
-from ``signoff run signoff/pamsd.toml -j 8`` on 8 cores. Its spec check took 1074 s and its faults 616 s
-(the faults with other runs on the machine). The same run ended in SIGNOFF PASS.
+(scripts/bench_times.py), which ``make test`` prints in the CI log after each ``signoff run``. Each
+run is one ngspice, Icarus or OpenROAD process at a time on one thread (the flow takes two). The
+table is from the CI log of ``bash .ci/run`` on a clean clone with an empty HOME, on 8 cores, on
+2026-12-26. The whole CI took
+31 min 52 s (158 CPU minutes), 1.9 minutes over the 30-minute aim. signoff/int1.toml took under a
+minute, the spec check of signoff/pamsd.toml 1267 s and its faults 570 s, and both ended in
+SIGNOFF PASS. The same spec check took 1074 s in an earlier run of ``signoff run
+signoff/pamsd.toml -j 8`` from the working tree, so the machine's load moves it by about a fifth.
 
-.. list-table:: Run time of each bench of signoff/pamsd.toml, s
+.. list-table:: Run time of each bench of signoff/pamsd.toml in the CI log, s
    :header-rows: 1
 
    * - Bench
@@ -983,46 +987,49 @@ from ``signoff run signoff/pamsd.toml -j 8`` on 8 cores. Its spec check took 107
      - Longest
    * - modulator
      - 15
-     - 5945
-     - 425
+     - 6943
+     - 511
    * - model
      - 4
-     - 635
-     - 163
+     - 695
+     - 175
    * - follower_offset
      - 30
-     - 309
-     - 12
+     - 382
+     - 15
    * - test_exit
      - 1
-     - 241
-     - 241
+     - 289
+     - 289
    * - follower_step
      - 4
-     - 133
-     - 36
+     - 159
+     - 42
    * - int1_transfer
      - 4
-     - 120
-     - 37
+     - 143
+     - 38
    * - flow
      - 1
-     - 76
-     - 76
+     - 78
+     - 78
    * - ota1_loop
      - 4
+     - 33
      - 9
-     - 2
    * - ota1_ac
      - 4
-     - 5
-     - 1
+     - 22
+     - 6
+   * - ota2_loop
+     - 4
+     - 6
+     - 2
    * - logic
      - 1
      - 3
      - 3
-   * - ota2_loop
-     - 4
-     - 2
-     - 1
 
+The 15 modulator runs (12 nominal and 3 mismatch samples) take 79 % of the run time. Run alone at
+tt, one of them spends about 290 s on the transistors and 55 s on the block runs for the model. The faults stage is
+set by the three modulator runs of the swapped DAC select.
