@@ -284,11 +284,14 @@ derate of 0.95 early and 1.05 late. The flow extracts one SPEF at nominal parasi
 corners take the same wire loads. The route violations are the detailed router's last count in its
 log, and no separate DRC of the routed logic was run.
 
+The figures above and below are those of the run named in the table's title, and ``bash .ci/run``
+on a clean clone on 2026-12-26 gave the same ones.
+
 The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
 nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
 draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
 
-.. list-table:: Model at each corner (bench model, seed 7); noise is an estimate from .noise, input-referred over 3.9 Hz to 1 kHz
+.. list-table:: Model at each corner (bench model, seed 7, in the same run); noise is an estimate from .noise, input-referred over 3.9 Hz to 1 kHz
    :header-rows: 1
 
    * - Corner

@@ -202,7 +202,8 @@ Slew rate read on the plate edge
 --------------------------------
 
 - Failure: the first OTA1 slew figures at tt were 120 V/us rising and 16.5 V/us falling
-  (ota1_slew), far above what 6.5 uA can drive into the integrator.
+  (deck ota1_slew, run by measure/characterise.py on the corner files of ``signoff sim
+  signoff/pamsd.toml model --corner tt``), far above what 6.5 uA can drive into the integrator.
 - Cause: the window for each rate ran from the middle of one plate edge to the middle of the next,
   so it took the feedthrough of the 5 ns edge through Cs1 and Cf1 as slewing.
 - Fix: each rate is read only while the plate has settled within 2 % of its swing. OTA1 then gives
@@ -211,7 +212,7 @@ Slew rate read on the plate edge
 Reset test without a reset edge
 -------------------------------
 
-- Failure: reset_tb reported two unknown outputs.
+- Failure: reset_tb reported two unknown outputs (``signoff sim signoff/pamsd.toml logic``).
 - Cause: the testbench held rst_n low from time zero, so the asynchronous reset of the flip-flops
   never saw an edge. This was a bench error, not a design one.
 - Fix: rst_n starts unknown and falls at 1 ns, as at power-up. No output is then unknown.
@@ -219,8 +220,8 @@ Reset test without a reset edge
 Hold repair stopped after the clock tree
 ----------------------------------------
 
-- Failure: the flow of pamsd_test stopped in hold repair with RSZ-0060 (maximum buffer count)
-  after adding 102 buffers.
+- Failure: the flow of pamsd_test (``signoff sim signoff/pamsd.toml flow``) stopped in hold repair
+  with RSZ-0060 (maximum buffer count) after adding 102 buffers.
 - Cause: the SDC applied its 0.5 ns clock uncertainty to hold as well as to setup, on top of a
   0.2 ns hold margin.
 - Fix: 0.1 ns of uncertainty for hold (0.5 ns for setup) and HOLD_SLACK_MARGIN = 0.1. The flow now
@@ -230,14 +231,15 @@ Flow without a final layout
 ---------------------------
 
 - Failure: flow/run_flow.sh stopped at the route target, so there was no 6_final.odb or SPEF for
-  the timing check.
+  the timing check (``signoff sim signoff/pamsd.toml flow``).
 - Cause: the make target.
 - Fix: the script runs the flow to its finish target.
 
 Test logic bench against the constraints
 ----------------------------------------
 
-- Failure: logic_tb changed the tester's inputs a quarter period after the clk fall, while the SDC
+- Failure: logic_tb (``signoff sim signoff/pamsd.toml logic``) changed the tester's inputs a
+  quarter period after the clk fall, while the SDC
   budgets them a fifth of the period after the rise, so the bench tested timing that the flow does
   not close.
 - Cause: the bench was written before the constraints.
@@ -248,8 +250,8 @@ Test logic bench against the constraints
 OTA1's in-band noise against the stretch SNDR
 ---------------------------------------------
 
-- Failure: the model gives 80.63 dB SNDR at ss_cold (bench model, seed 7), under the 81 dB of the
-  stretch row, and 81.18 to 81.85 dB at the other corners.
+- Failure: the model gives 80.63 dB SNDR at ss_cold (bench model, seed 7, in ``signoff run
+  signoff/pamsd.toml -j 8`` and in CI), under the 81 dB of the stretch row, and 81.18 to 81.85 dB at the other corners.
 - Cause: OTA1's in-band input noise of 7.5 uV (5.2 uV sampled thermal and 5.3 uV flicker at
   ss_cold), with the quantisation noise of the 0.5 and 0.25 gains, leaves no margin at 81 dB.
 - Fix: none yet, first attempt. A larger input pair would lower the flicker part but moves the
