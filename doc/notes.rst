@@ -278,6 +278,6 @@ CI time with the block runs beside the transistors
 - Cause: under ``-j 8`` the extra processes put up to twice as many ngspice runs as cores on the
   machine, and the runs slowed each other more than the overlap saved.
 - Fix: one process a bench again. CI then took 31 min 52 s and 158 CPU minutes (doc/review_runs.rst),
-  still 1.9 minutes over the 30-minute aim, which the 15 modulator runs of 6 to 8 minutes each
-  under load set.
+  1.9 minutes over the 30-minute aim, and a later CI run of the same benches took 25 min 15 s. The
+  15 modulator runs of 6 to 8 minutes each under load set the time.
 

@@ -976,7 +976,10 @@ table is from the CI log of ``bash .ci/run`` on a clean clone with an empty HOME
 31 min 52 s (158 CPU minutes), 1.9 minutes over the 30-minute aim. signoff/int1.toml took under a
 minute, the spec check of signoff/pamsd.toml 1267 s and its faults 570 s, and both ended in
 SIGNOFF PASS. The same spec check took 1074 s in an earlier run of ``signoff run
-signoff/pamsd.toml -j 8`` from the working tree, so the machine's load moves it by about a fifth.
+signoff/pamsd.toml -j 8`` from the working tree, and a later CI run of the same benches (with only
+tests added) took 25 min 15 s in all, with 924 s in the spec check and 535 s in the faults, so the
+machine's load moves the time by about a fifth either way. Its modulator runs took 5026 s in all and
+364 s at longest.
 
 .. list-table:: Run time of each bench of signoff/pamsd.toml in the CI log, s
    :header-rows: 1

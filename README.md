@@ -42,8 +42,8 @@ signoff/int1.toml checks the cells in DRC, LVS and extraction.
 
 Every figure below was made by `signoff run signoff/pamsd.toml -j 8` on 8 cores on 2026-12-25,
 the command that `make test` and `bash .ci/run` run, and doc/datasheet.rst gives the same table.
-`bash .ci/run` on a clean clone on 2026-12-26 gave the same figures in 31 min 52 s, 1.9 minutes
-over the 30-minute aim (doc/review_runs.rst).
+`bash .ci/run` on a clean clone on 2026-12-26 gave the same figures, in 31 min 52 s in one run and
+25 min 15 s in a later one of the same benches, against an aim of 30 minutes (doc/review_runs.rst).
 The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and testsw, and the bias cell) are
 simulated as Magic extracts them, with capacitance only, and the other blocks on their schematics
 with junction areas and estimated wire loads. The model takes its parameters from block runs at the
