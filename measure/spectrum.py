@@ -13,21 +13,21 @@ def hann(points):
     return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
 
 
-def power_spectrum(samples):
+def power_spectrum(samples, points=POINTS):
     samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size != POINTS:
-        raise MeasureError(f"{samples.size} samples, {POINTS} needed")
+    if samples.ndim != 1 or samples.size != points:
+        raise MeasureError(f"{samples.size} samples, {points} needed")
     if not np.all(np.isfinite(samples)):
         raise MeasureError("the record holds a value that is not finite")
-    return np.abs(np.fft.rfft(samples * hann(POINTS))) ** 2
+    return np.abs(np.fft.rfft(samples * hann(points))) ** 2
 
 
-def sndr_db(samples):
-    """SNDR of a record of POINTS samples, signal in SIGNAL_BINS and noise and distortion in the
-    rest of NOISE_BINS, both inclusive."""
-    spectrum = power_spectrum(samples)
-    signal = spectrum[SIGNAL_BINS[0]:SIGNAL_BINS[1] + 1].sum()
-    band = spectrum[NOISE_BINS[0]:NOISE_BINS[1] + 1].sum()
+def sndr_db(samples, points=POINTS, signal_bins=SIGNAL_BINS, noise_bins=NOISE_BINS):
+    """SNDR of a record of points samples, signal in signal_bins and noise and distortion in the
+    rest of noise_bins, both inclusive."""
+    spectrum = power_spectrum(samples, points)
+    signal = spectrum[signal_bins[0]:signal_bins[1] + 1].sum()
+    band = spectrum[noise_bins[0]:noise_bins[1] + 1].sum()
     noise = band - signal
     # rounding leaves about 1e-32 of the total in bins that hold nothing
     floor = 1e-20 * spectrum.sum()

@@ -44,3 +44,14 @@ overrange:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/pamsd.toml overrange --corner $(OVERRANGE_CORNERS) -j $(SIM_JOBS) \
 		$(SIM_VIEW) --out $(RUNS)/overrange | tee $(RUNS)/overrange.log
+
+# LONG RECORDS
+# 4,360 cycles from reset with a -6 dBFS 250 Hz sine at each corner, and the model on the same
+# input. Each run takes about two and a half hours on one core.
+LONG_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+
+.PHONY: long-records
+long-records:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim signoff/pamsd.toml long_record --corner $(LONG_CORNERS) --samples 0 -j 4 \
+		$(SIM_VIEW) --out $(RUNS)/long-records | tee $(RUNS)/long-records.log
