@@ -54,9 +54,8 @@ xpark cf1_l vrefn prst vss nswitch
 xreset vg1 y1 rst rstb vdd vss tgate
 xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
-cw_cf1l cf1_l 0 10f
-cw_vg1 vg1 0 50f
-cw_y1 y1 0 50f
+* int1's own top-cell wiring is added above .control by benches/ota1_loop_bench.py, from the
+* extracted int1 less its extracted leaf cells.
 
 * SECOND INTEGRATOR INPUT
 xcap2 cs2_l cs2a_r cs2b_r cf2_l y2 vss cap_int2
