@@ -27,20 +27,30 @@ def ota1_inband(params):
     return math.sqrt(sampled / OSR), math.sqrt(flicker)
 
 
-def measure(corner):
+def block_params(corner):
+    """Model parameters of the blocks at the corner, from their own runs."""
     params = corner.model_params()
     params.update({"cs1": 4.0e-12, "cf1": 8.0e-12})
     params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
     params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
                                                  XIN_POINTS))
+    return params
 
-    bits = model.run({**params, "noise": 1, "seed": SEED}, corner.folder / "model",
-                     spectrum.SETTLING + spectrum.POINTS, amplitude=AMPLITUDE, frequency=FREQUENCY)
+
+def sine_sndr_db(params, folder):
+    """SNDR of the model from reset on the -6 dBFS, 250 Hz sine."""
+    bits = model.run(params, folder, spectrum.SETTLING + spectrum.POINTS, amplitude=AMPLITUDE, frequency=FREQUENCY)
+    return spectrum.bitstream_sndr_db(bits)
+
+
+def measure(corner):
+    params = block_params(corner)
+    sndr = sine_sndr_db({**params, "noise": 1, "seed": SEED}, corner.folder / "model")
     thermal, flicker = ota1_inband(params)
     boltzmann = 1.380649e-23
     ktc1 = math.sqrt(2 * boltzmann * (corner.temp + 273.15) / params["cs1"] / OSR)
     print("# noise figures are estimates from .noise, since ngspice has no periodic noise analysis")
-    return {"sndr_db": spectrum.bitstream_sndr_db(bits),
+    return {"sndr_db": sndr,
             "ota1_inband_uv": 1e6 * math.hypot(thermal, flicker),
             "ota1_thermal_uv": 1e6 * thermal, "ota1_flicker_uv": 1e6 * flicker, "ktc1_uv": 1e6 * ktc1}
 
