@@ -141,32 +141,32 @@ Results
      - at least 60 dB
      - 68.6 dB
      - ss_hot
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 unity-gain frequency, phi2 load
      - at least 1 MHz
      - 1.22 MHz
      - ss_hot
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 phase margin, charge transfer
      - at least 55 deg
      - 60.8 deg
      - ff_cold
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 phase margin, hold
      - at least 45 deg
      - 67.5 deg
      - ff_cold
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 phase margin, test-mode follower
      - at least 45 deg
      - 59.1 deg
      - ff_cold
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 nulling zero over the highest loop unity-gain frequency
      - at least 1.2
      - 1.49
      - ss_cold
-     - OTA1 extracted
+     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA2 phase margin, charge transfer
      - at least 45 deg
      - 78.7 deg

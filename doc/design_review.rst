@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan by reading and hand calculation. A second review of the plan and the
 specification, also by reading, added cases S1 to S4. A review of the first whole circuit, from its
-netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it.
+netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. A review
+of the second landing, from its netlists, run folders and a CI run, added F10 to F13, and a reading
+of the plan's new parts added G1 to G4. Of those, F11, F12 and G4 are in the table so far. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +207,16 @@ covers it.
      - low
      - Every device of int1.sp is drawn, in the top cell or in a leaf cell.
      - LVS of the int1 top cell in signoff/int1.toml.
+   * - F11
+     - ota1_loop built int1 from its leaf cells, so the wiring of the int1 top cell (the tracks
+       and risers on vg1, y1 and inp1) was in no phase-margin run, and the bench carried
+       estimated loads in its place while the README's view column read "OTA1 extracted".
+     - low
+     - ota1_loop is a command bench that adds the int1 top-cell wiring at run time: the flat
+       extraction of int1 less its extracted leaf cells, 50.2 fF on vg1, 52.5 fF on y1 and 8.1 fF on
+       inp1 (measure/wiring.py). The 94 fF on vg1 is the whole net, of which 43.5 fF is in the leaf
+       cells. The README's view column says what each OTA1 row has extracted. ota1_ac keeps its
+       estimated loads.
+     - ota1_loop at ff_cold with and without the wiring, and at the four corners with it
+       (doc/ota1.rst). Worst with it: 60.94 deg in phi2, 67.62 deg in hold, 59.16 deg as a follower,
+       all at ff_cold, and a zero ratio of 1.497 at ss_cold. tests/test_wiring.py.

@@ -66,7 +66,7 @@ the netlist that ``signoff sim signoff/pamsd.toml modulator --corner tt`` simula
      - Largest part
    * - vg1
      - 94
-     - tracks and risers
+     - 50 of top-cell tracks and risers, the rest in OTA1 and the switches (doc/ota1.rst)
    * - cf1_l
      - 444
      - 367 to y1, the Cf1 top plates over their bottom plates

@@ -421,7 +421,140 @@ degrees in phi2 at ff_cold, the same runs with --schematic).
 signoff/pamsd.toml, as CI runs it, also takes cap_int1, the switch cells, testsw and the bias cell
 extracted. The array's plate overlaps and bottom-plate strays load the output further, and the
 lowest margins there are 60.8 degrees in phi2 and 59.1 degrees as a follower, both at ff_cold, with
-the unity-gain frequency at 1.22 MHz at ss_hot (``bash .ci/run``, figures in the README).
+the unity-gain frequency at 1.22 MHz at ss_hot (``bash .ci/run``, figures in the README). Those
+loop runs had estimated loads in place of the int1 top-cell wiring, which the next section adds.
+
+Wiring of the int1 top cell
+---------------------------
+
+ota1_loop builds the first integrator from its leaf cells, because the Tian probe must break the
+loop at OTA1's output, inside int1. The leaf cells are simulated as extracted, but the tracks and
+risers of the int1 top cell were not, and the bench carried estimates instead (50 fF on vg1 and on
+y1, 10 fF on the Cf1 plate). ota1_loop is now a command bench (benches/ota1_loop_bench.py) that
+takes that wiring from the extraction at run time:
+
+- measure/wiring.py reads the flat extraction of int1 from $SIGNOFF_NETLIST and the extracted leaf
+  cells beside it.
+- The capacitance of each leaf cell, placed on the int1 nets through the instances of
+  circuits/int1.sp, is taken off the flat figure pair by pair, so the bench does not count the
+  leaf cells twice. The floating substrate of the cap_int1 extraction is vss in int1.
+- What remains, 530 fF in 239 pairs, is placed between the deck's own nets above its .control
+  block. A net that the bench lacks (OTA1's inner nets under their int1 names, selnb and the pad
+  node of testsw) is taken to ground, and a comment in the deck says so. These carry 1.3 fF in all.
+- Pairs where the leaf cells hold more than the flat int1 are left out. Only one, OTA1's tail to
+  vss, does so (1.2 fF), and the bench prints the sum as wire_excess_ff.
+
+The 94 fF on vg1 in doc/layout.rst is the whole net of the flat int1. Of it, 43.5 fF belongs to the
+leaf cells (OTA1's input pair, the transfer, plate and reset switches), which the bench simulated
+already, and 50.2 fF is top-cell wiring. The bench prints the added capacitance on each main net.
+
+.. list-table:: int1 top-cell wiring added to ota1_loop (wire_NET_ff)
+   :header-rows: 1
+
+   * - Net
+     - fF
+     - Largest parts, fF
+   * - vg1
+     - 50.2
+     - 16.9 to VREFN, 16.2 to vdd, 6.7 to vss
+   * - y1
+     - 52.5
+     - 21.3 to vss, 15.8 to vbp, 4.6 to the Cf1 plate
+   * - inp1
+     - 8.1
+     - 4.1 to vss, 1.5 to tm
+   * - cf1_l
+     - 26.2
+     -
+   * - cs1_l
+     - 36.3
+     -
+   * - cs1_r
+     - 21.4
+     -
+
+The wiring is the same at every corner, since the extraction is of capacitance only. At ff_cold,
+where the margins are lowest, it costs 0.2 to 0.8 degrees against the leaf cells alone, and leaves
+0.04 to 0.12 degrees more than the estimates did. Every change is under a degree, so the estimates
+were close, and the rows keep more than 5 degrees of room.
+
+.. list-table:: OTA1 margins at ff_cold with and without the int1 top-cell wiring (bench ota1_loop)
+   :header-rows: 1
+
+   * - Bench
+     - PM phi2, deg
+     - PM hold, deg
+     - PM follower, deg
+     - PM reset, deg
+     - zero_ratio
+   * - leaf cells alone (``--at top_wiring=0``)
+     - 61.18
+     - 68.37
+     - 59.55
+     - 33.70
+     - 2.411
+   * - estimated loads (the deck bench before this change)
+     - 60.85
+     - 67.50
+     - 59.12
+     - 33.42
+     - 2.429
+   * - extracted top-cell wiring
+     - 60.94
+     - 67.62
+     - 59.16
+     - 33.52
+     - 2.445
+
+The runs are ``signoff sim signoff/pamsd.toml ota1_loop --corner ff_cold``, with
+``--at top_wiring=0`` for the first line. The second is the same command on the deck bench of the
+previous revision, which signoff ran as a plain deck.
+
+With the wiring, every OTA1 row holds at the four corners. The worst of each is 60.94 degrees in
+phi2 (at least 55), 67.62 degrees in hold and 59.16 degrees as a follower (at least 45), all at
+ff_cold, and a zero ratio of 1.497 at ss_cold (at least 1.2).
+
+.. list-table:: OTA1 loop with the int1 top-cell wiring (``signoff sim signoff/pamsd.toml ota1_loop --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - PM phi2, deg
+     - PM hold, deg
+     - PM follower, deg
+     - PM reset, deg
+     - Highest loop UGF, MHz
+     - zero_ratio
+   * - tt
+     - 65.12
+     - 72.77
+     - 64.90
+     - 36.63
+     - 1.418 (hold)
+     - 1.899
+   * - ss_hot
+     - 67.87
+     - 76.99
+     - 69.35
+     - 39.17
+     - 1.291 (hold)
+     - 1.588
+   * - ss_cold
+     - 74.21
+     - 79.58
+     - 72.21
+     - 41.76
+     - 1.382 (hold)
+     - 1.497
+   * - ff_cold
+     - 60.94
+     - 67.62
+     - 59.16
+     - 33.52
+     - 1.515 (hold)
+     - 2.445
+
+ota2_loop keeps its estimated loads, because int2 is not drawn. ota1_ac still builds the phi2 load
+from the leaf cells with the same estimates in place of the top-cell wiring.
 
 The operating points beside the margins (review case R10) are vg_phi2_v = 0.2002 to 0.2006 V and
 y1_phi2_v = 0.800 to 0.802 V over the corners, and the same in hold (ota1_loop).

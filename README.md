@@ -44,6 +44,10 @@ Every figure below was made by `signoff run signoff/pamsd.toml -j 8` on 8 cores 
 the command that `make test` and `bash .ci/run` run, and doc/datasheet.rst gives the same table.
 `bash .ci/run` on a clean clone on 2026-12-26 gave the same figures, in 31 min 52 s in one run and
 25 min 15 s in a later one of the same benches, against an aim of 30 minutes (doc/review_runs.rst).
+The four OTA1 loop rows are the exception. Their bench (ota1_loop) now adds the wiring of the int1
+top cell from the extraction, and their figures come from `signoff sim signoff/pamsd.toml ota1_loop`
+at each of the four corners after that change (doc/ota1.rst). No whole sign-off run has been made
+since.
 The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and testsw, and the bias cell) are
 simulated as Magic extracts them, with capacitance only, and the other blocks on their schematics
 with junction areas and estimated wire loads. The model takes its parameters from block runs at the
@@ -53,12 +57,12 @@ passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast pas
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| OTA1 open-loop gain, phi2 load | at least 60 dB | 68.6 dB | ss_hot | OTA1 extracted |
-| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.22 MHz | ss_hot | OTA1 extracted |
-| OTA1 phase margin, charge transfer | at least 55 deg | 60.8 deg | ff_cold | OTA1 extracted |
-| OTA1 phase margin, hold | at least 45 deg | 67.5 deg | ff_cold | OTA1 extracted |
-| OTA1 phase margin, test-mode follower | at least 45 deg | 59.1 deg | ff_cold | OTA1 extracted |
-| OTA1 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 1.49 | ss_cold | OTA1 extracted |
+| OTA1 open-loop gain, phi2 load | at least 60 dB | 68.6 dB | ss_hot | OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated |
+| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.22 MHz | ss_hot | OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated |
+| OTA1 phase margin, charge transfer | at least 55 deg | 60.9 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 phase margin, hold | at least 45 deg | 67.6 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 phase margin, test-mode follower | at least 45 deg | 59.2 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 1.50 | ss_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
 | OTA2 phase margin, charge transfer | at least 45 deg | 78.7 deg | ff_cold | schematic |
 | OTA2 phase margin, hold | at least 45 deg | 86.2 deg | ff_cold | schematic |
 | OTA2 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 2.15 | ss_cold | schematic |
