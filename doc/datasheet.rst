@@ -284,46 +284,80 @@ derate of 0.95 early and 1.05 late. The flow extracts one SPEF at nominal parasi
 corners take the same wire loads. The route violations are the detailed router's last count in its
 log, and no separate DRC of the routed logic was run.
 
-The figures above and below are those of the run named in the table's title, and ``bash .ci/run``
-on a clean clone on 2026-12-26 gave the same ones.
+The figures of each table are those of the run named in its title, and ``bash .ci/run`` on a clean
+clone on 2026-12-26 gave the same ones for the results above. Since that run, ota1_loop adds the
+int1 top-cell wiring, and doc/ota1.rst records its margins at the four corners.
 
 The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
 nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
 draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
 
-.. list-table:: Model at each corner (bench model, seed 7, in the same run); noise is an estimate from .noise, input-referred over 3.9 Hz to 1 kHz
+.. list-table:: Noise budget of the model at each corner (``make noise-budget`` on 2026-12-26, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
    :header-rows: 1
 
    * - Corner
-     - SNDR, dB
-     - OTA1 in-band noise, uV
-     - sampled thermal part, uV
-     - flicker part, uV
-     - kT/C of Cs1, uV
+     - SNDR, every source, dB
+     - SNDR, floor (kT/C), dB
+     - floor, uV
+     - OTA1 white, uV
+     - OTA1 flicker, uV
+     - OTA2, uV
+     - quadrature sum, uV
+     - every source, uV
+     - SNDR of the sum less SNDR of every source, dB
+     - floor seed spread, dB
    * - tt
      - 81.54
-     - 7.54
-     - 5.61
-     - 5.04
-     - 4.02
+     - 83.31
+     - 9.67
+     - 6.20
+     - 5.13
+     - -3.78
+     - 12.00
+     - 11.84
+     - -0.12
+     - 1.28
    * - ss_hot
      - 81.85
-     - 7.57
-     - 5.84
-     - 4.81
-     - 4.30
+     - 83.38
+     - 9.59
+     - 6.45
+     - 3.99
+     - -3.35
+     - 11.76
+     - 11.43
+     - -0.24
+     - 0.60
    * - ss_cold
      - 80.63
-     - 7.46
-     - 5.23
-     - 5.31
-     - 3.84
+     - 83.48
+     - 9.47
+     - 5.45
+     - 5.24
+     - +2.46
+     - 12.37
+     - 13.15
+     - +0.54
+     - 1.70
    * - ff_cold
      - 81.18
-     - 7.68
-     - 5.57
-     - 5.29
-     - 3.84
+     - 83.33
+     - 9.64
+     - 4.10
+     - 4.80
+     - -3.84
+     - 10.86
+     - 12.35
+     - +1.11
+     - 1.24
+
+The floor is the model with only the kT/C of the sampling capacitors on. Each source is given as
+the rms that it adds in quadrature over the floor, from the SNDR of the floor with that source
+back on. The run with every source on is the run of row sndr, and its SNDR is the same figure. The
+floor seed spread is the largest less the smallest SNDR of the floor at seeds 7, 11, 29 and 101,
+which is the tolerance of the comparison of the sum with the full run. OTA2's share is smaller
+than that spread, so its sign means nothing. The model has no comparator noise. doc/model.rst
+gives the method and every figure of the runs.
 
 The stretch row of 81 dB is missed at ss_cold by 0.37 dB and stays listed in signoff/pending.
 

@@ -220,3 +220,23 @@ the reason for none, and the test or run that covers it.
      - ota1_loop at ff_cold with and without the wiring, and at the four corners with it
        (doc/ota1.rst). Worst with it: 60.94 deg in phi2, 67.62 deg in hold, 59.16 deg as a follower,
        all at ff_cold, and a zero ratio of 1.497 at ss_cold. tests/test_wiring.py.
+   * - F12
+     - The noise budget did not add up. At ss_cold the model gives 80.63 dB with every noise
+       source on and 86.0 dB with none, 11.1 uV of added noise, while bench model prints 7.46 uV
+       for OTA1 and 3.84 uV of kT/C, 8.4 uV together.
+     - medium
+     - Bench noise_budget (``make noise-budget``, no row) characterises the blocks once a corner and
+       runs the model on the floor, on the floor with each source and with every source on. The
+       datasheet's noise table is made of those runs.
+     - ``make noise-budget`` at tt, ss_hot, ss_cold and ff_cold, recorded in doc/model.rst and
+       doc/datasheet.rst. tests/test_noise.py.
+   * - G4
+     - A budget of one source at a time over the noiseless loop cannot add up to the SNDR, because
+       noise whitens the tonal quantisation noise of that loop and every one-source run counts
+       the change again.
+     - low
+     - The floor is the model with kT/C alone on, and each source is its increment in quadrature
+       over it. The tolerance is the spread of the floor over seeds 7, 11, 29 and 101.
+     - ``make noise-budget``. The quadrature sum is within -0.24 to +1.11 dB of the full run,
+       inside the floor's seed spread of 0.60 to 1.70 dB at each corner. At ss_cold the sum is
+       12.37 uV (81.17 dB) against 13.15 uV (80.63 dB) for the full run.

@@ -107,7 +107,149 @@ different samples. The agreement row is judged on nominal transistors only. The 
 is found on a ramp of 64 mV first and then on one of 4 mV, so that a mismatch sample's offset of
 several millivolts is found too.
 
+Noise budget
+------------
+
+The .noise estimates of bench model do not add up to the model's SNDR, and one source at a time
+over a noiseless loop does not either, because the noiseless loop is partly tonal and any noise
+whitens it. The budget is therefore taken over a dithered floor. Bench noise_budget (``make
+noise-budget``, no row) characterises the blocks once at each corner as bench model does, and runs
+the model from reset on the same -6 dBFS, 250 Hz sine with seed 7, analysed as sndr_db is:
+
+- the floor, with NOISE on and OTA1_WHITE, OTA1_FLICKER, OTA2_WHITE and OTA2_FLICKER set to zero,
+  so that only the kT/C of Cs1 and Cs2 is left;
+- the floor with OTA1's white noise back, then with OTA1's flicker noise, then with OTA2's white
+  and flicker noise together, each a run of its own;
+- every source on, which is the run of bench model and row sndr;
+- the floor again at seeds 11, 29 and 101.
+
+The model has no comparator noise, so the comparator has no run. An SNDR is turned into the
+input-referred rms of the in-band noise and distortion as v = 0.2 V / sqrt(2) x 10^(-SNDR / 20),
+and a source's increment is its run's rms over the floor's in quadrature. An increment is negative
+where the run reads above the floor, and its square then counts against the sum. The model draws
+every random number in every run whether its source is zero or not, so all runs of seed 7 share
+their kT/C draws.
+
+The tolerance of the comparison is what the seed alone moves, the largest less the smallest floor
+of the four seeds: 0.60 to 1.70 dB, or 0.66 to 1.68 uV, over the corners. A source smaller than
+that is not resolved by one run.
+
+.. list-table:: Noise budget at each corner (``make noise-budget`` on 2026-12-26; uV input-referred rms)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - sndr_floor_db
+     - 83.31
+     - 83.38
+     - 83.48
+     - 83.33
+   * - sndr_ota1_white_db
+     - 81.81
+     - 81.75
+     - 82.24
+     - 82.61
+   * - sndr_ota1_flicker_db
+     - 82.23
+     - 82.68
+     - 82.32
+     - 82.37
+   * - sndr_ota2_db
+     - 84.03
+     - 83.94
+     - 83.20
+     - 84.08
+   * - sndr_full_db
+     - 81.54
+     - 81.85
+     - 80.63
+     - 81.18
+   * - floor_uv
+     - 9.67
+     - 9.59
+     - 9.47
+     - 9.64
+   * - ota1_white_uv
+     - 6.20
+     - 6.45
+     - 5.45
+     - 4.10
+   * - ota1_flicker_uv
+     - 5.13
+     - 3.99
+     - 5.24
+     - 4.80
+   * - ota2_uv
+     - -3.78
+     - -3.35
+     - 2.46
+     - -3.84
+   * - sum_uv
+     - 12.00
+     - 11.76
+     - 12.37
+     - 10.86
+   * - full_uv
+     - 11.84
+     - 11.43
+     - 13.15
+     - 12.35
+   * - sum_minus_full_uv
+     - 0.16
+     - 0.33
+     - -0.79
+     - -1.48
+   * - sum_sndr_db
+     - 81.43
+     - 81.60
+     - 81.17
+     - 82.29
+   * - sum_minus_full_db
+     - -0.12
+     - -0.24
+     - 0.54
+     - 1.11
+   * - sndr_floor_seed11_db
+     - 82.19
+     - 83.42
+     - 85.18
+     - 84.57
+   * - sndr_floor_seed29_db
+     - 83.20
+     - 83.11
+     - 83.95
+     - 84.04
+   * - sndr_floor_seed101_db
+     - 83.47
+     - 83.71
+     - 83.80
+     - 83.48
+   * - floor_spread_db
+     - 1.28
+     - 0.60
+     - 1.70
+     - 1.24
+   * - floor_spread_uv
+     - 1.50
+     - 0.66
+     - 1.68
+     - 1.28
+
+- The floor is 83.3 to 83.5 dB (9.5 to 9.7 uV) at every corner, well above the 3.8 to 4.3 uV
+  estimated for the kT/C of Cs1 (ktc1_uv of bench model), because the dithered loop's own
+  quantisation noise is in it too.
+- OTA1 adds 4.1 to 6.5 uV of white noise and 4.0 to 5.2 uV of flicker noise. At ss_cold, where the
+  stretch row is missed, they are 5.4 and 5.2 uV.
+- OTA2's increment is -3.8 to +2.5 uV, inside the seed spread, so OTA2 is not resolved.
+- The quadrature sum over the floor is 10.9 to 12.4 uV against 11.4 to 13.2 uV for the full run,
+  or -0.24 to +1.11 dB in SNDR. At every corner this is within the floor's seed spread at that
+  corner, so the budget adds up to the full run within what the seed alone moves.
+
 Results
 -------
 
-See the results table of doc/datasheet.rst for the figures of the last sign-off run.
+See the results table of doc/datasheet.rst for the figures of the last sign-off run, and its noise
+table for the budget above.

@@ -256,6 +256,8 @@ OTA1's in-band noise against the stretch SNDR
   ss_cold), with the quantisation noise of the 0.5 and 0.25 gains, leaves no margin at 81 dB.
 - Fix: none yet, first attempt. A larger input pair would lower the flicker part but moves the
   drawn OTA1 and its Miller network. The binding 78 dB row is met at every corner.
+- The noise budget of the model (``make noise-budget``, doc/model.rst) puts 5.4 uV on OTA1's white
+  noise and 5.2 uV on its flicker noise at ss_cold, over a floor of 9.5 uV with kT/C alone.
 
 Comparator offset beyond the ramp in a mismatch sample
 ------------------------------------------------------
@@ -281,3 +283,15 @@ CI time with the block runs beside the transistors
   1.9 minutes over the 30-minute aim, and a later CI run of the same benches took 25 min 15 s. The
   15 modulator runs of 6 to 8 minutes each under load set the time.
 
+Noise estimates that did not add up to the model's SNDR
+-------------------------------------------------------
+
+- Failure: at ss_cold the model gives 80.63 dB with every noise source on (bench model), while the
+  estimates that the same bench prints, 7.46 uV for OTA1 and 3.84 uV for the kT/C of Cs1, predict
+  a higher SNDR (review case F12).
+- Cause: the noiseless loop is partly tonal, and any noise source whitens it, so a run of one
+  source over the noiseless loop books that change again (review case G4).
+- Fix: bench noise_budget takes a floor with kT/C on as the base and gives each source as its
+  increment over it, with the seed spread of the floor as the tolerance. The sum is within
+  -0.24 to +1.11 dB of the full run, against a seed spread of 0.60 to 1.70 dB (``make
+  noise-budget``, the four corners).
