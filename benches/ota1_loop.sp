@@ -54,7 +54,7 @@ xpark cf1_l vrefn prst vss nswitch
 xreset vg1 y1 rst rstb vdd vss tgate
 xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
-* int1's own top-cell wiring is added above .control by benches/ota1_loop_bench.py, from the
+* The int1 top-cell wiring is added above .control by benches/ota1_loop_bench.py, from the
 * extracted int1 less its extracted leaf cells.
 
 * SECOND INTEGRATOR INPUT

@@ -3,8 +3,8 @@ from collections import defaultdict
 
 from .record import MeasureError
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([afpnum]?)[a-z]*$")
+SCALE = {"meg": 1e6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$")
 KIT_DEVICE = "sky130_fd_pr__"
 # Magic leaves the substrate of a cell's own extraction floating, and ties it to vss in the
 # flat extraction of the cell above.
@@ -55,7 +55,11 @@ def farads(text):
     match = VALUE.match(text.lower())
     if not match:
         raise MeasureError(f"capacitance {text!r} is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    suffix = match.group(2)
+    for prefix, scale in SCALE.items():
+        if suffix.startswith(prefix):
+            return float(match.group(1)) * scale
+    return float(match.group(1))
 
 
 def capacitors(lines):

@@ -58,6 +58,8 @@ def test_values_take_their_prefix():
     assert wiring.farads("2.2f") == pytest.approx(2.2e-15)
     assert wiring.farads("3p") == pytest.approx(3e-12)
     assert wiring.farads("1e-15") == pytest.approx(1e-15)
+    assert wiring.farads("1meg") == pytest.approx(1e6)
+    assert wiring.farads("4fF") == pytest.approx(4e-15)
 
 
 # DECK LINES
