@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bench, spice, wiring  # noqa: E402
+from measure import MeasureError, bench, spice, wiring  # noqa: E402
 
 DECK = ROOT / "benches" / "ota1_loop.sp"
 SCHEMATIC = ROOT / "circuits" / "int1.sp"
@@ -23,10 +23,13 @@ def measure(corner):
     deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS)
 
     # INT1 TOP-CELL WIRING
-    added, excess = wiring.top_wiring(corner.netlist.read_text(), SCHEMATIC.read_text(), "int1")
-    # top_wiring = 0 (signoff sim --at top_wiring=0) runs the leaf cells alone, for comparison
+    # --at top_wiring=0 runs the leaf cells alone, which a --schematic run needs too
+    if os.environ.get("SIGNOFF_TOP_WIRING", "1") not in ("0", "0.0", "1", "1.0"):
+        raise MeasureError(f"top_wiring is {os.environ['SIGNOFF_TOP_WIRING']}, 0 or 1 expected")
     if float(os.environ.get("SIGNOFF_TOP_WIRING", "1")) == 0:
         added, excess = {}, 0.0
+    else:
+        added, excess = wiring.top_wiring(corner.netlist.read_text(), SCHEMATIC.read_text(), "int1")
     lines = ["* INT1 TOP-CELL WIRING, EXTRACTED INT1 LESS ITS EXTRACTED LEAF CELLS"]
     lines += wiring.wiring_lines(added, wiring.deck_nets(deck))
     deck = wiring.insert_before_control(deck, lines)

@@ -510,6 +510,9 @@ The runs are ``signoff sim signoff/pamsd.toml ota1_loop --corner ff_cold``, with
 ``--at top_wiring=0`` for the first line. The second is the same command on the deck bench of the
 previous revision, which signoff ran as a plain deck.
 
+A run with ``--schematic`` has no extraction to read the wiring from, so the bench fails there
+unless it is also given ``--at top_wiring=0``.
+
 With the wiring, every OTA1 row holds at the four corners. The worst of each is 60.94 degrees in
 phi2 (at least 55), 67.62 degrees in hold and 59.16 degrees as a follower (at least 45), all at
 ff_cold, and a zero ratio of 1.497 at ss_cold (at least 1.2).
