@@ -24,9 +24,10 @@ def measure(corner):
 
     # INT1 TOP-CELL WIRING
     # --at top_wiring=0 runs the leaf cells alone, which a --schematic run needs too
-    if os.environ.get("SIGNOFF_TOP_WIRING", "1") not in ("0", "0.0", "1", "1.0"):
-        raise MeasureError(f"top_wiring is {os.environ['SIGNOFF_TOP_WIRING']}, 0 or 1 expected")
-    if float(os.environ.get("SIGNOFF_TOP_WIRING", "1")) == 0:
+    switch = os.environ.get("SIGNOFF_TOP_WIRING", "1")
+    if switch not in ("0", "0.0", "1", "1.0"):
+        raise MeasureError(f"top_wiring is {switch}, 0 or 1 expected")
+    if float(switch) == 0:
         added, excess = {}, 0.0
     else:
         added, excess = wiring.top_wiring(corner.netlist.read_text(), SCHEMATIC.read_text(), "int1")
