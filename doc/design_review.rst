@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan by reading and hand calculation. A second review of the plan and the
 specification, also by reading, added cases S1 to S4. A review of the first whole circuit, from its
-netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it.
+netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. A review
+of the second landing, from its netlists, run folders and a CI run, added F10 to F13, and a reading
+of the plan's new parts added G1 to G4. Of those, F11, F12 and G4 are in the table so far. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +207,36 @@ covers it.
      - low
      - Every device of int1.sp is drawn, in the top cell or in a leaf cell.
      - LVS of the int1 top cell in signoff/int1.toml.
+   * - F11
+     - ota1_loop built int1 from its leaf cells, so the wiring of the int1 top cell (the tracks
+       and risers on vg1, y1 and inp1) was in no phase-margin run, and the bench carried
+       estimated loads in its place while the README's view column read "OTA1 extracted".
+     - low
+     - ota1_loop is a command bench that adds the int1 top-cell wiring at run time: the flat
+       extraction of int1 less its extracted leaf cells, 50.2 fF on vg1, 52.5 fF on y1 and 8.1 fF on
+       inp1 (measure/wiring.py). The 94 fF on vg1 is the whole net, of which 43.5 fF is in the leaf
+       cells. The README's view column says what each OTA1 row has extracted. ota1_ac keeps its
+       estimated loads.
+     - ota1_loop at ff_cold with and without the wiring, and at the four corners with it
+       (doc/ota1.rst). Worst with it: 60.94 deg in phi2, 67.62 deg in hold, 59.16 deg as a follower,
+       all at ff_cold, and a zero ratio of 1.497 at ss_cold. tests/test_wiring.py.
+   * - F12
+     - The noise budget did not add up. At ss_cold the model gives 80.63 dB with every noise
+       source on and 86.0 dB with none, 11.1 uV of added noise, while bench model prints 7.46 uV
+       for OTA1 and 3.84 uV of kT/C, 8.4 uV together.
+     - medium
+     - Bench noise_budget (``make noise-budget``, no row) characterises the blocks once a corner and
+       runs the model on the floor, on the floor with each source and with every source on. The
+       datasheet's noise table is made of those runs.
+     - ``make noise-budget`` at tt, ss_hot, ss_cold and ff_cold, recorded in doc/model.rst and
+       doc/datasheet.rst. tests/test_noise.py.
+   * - G4
+     - A budget of one source at a time over the noiseless loop cannot add up to the SNDR, because
+       noise whitens the tonal quantisation noise of that loop and every one-source run counts
+       the change again.
+     - low
+     - The floor is the model with kT/C alone on, and each source is its increment in quadrature
+       over it. The tolerance is the spread of the floor over seeds 7, 11, 29 and 101.
+     - ``make noise-budget``. The quadrature sum is within -0.24 to +1.11 dB of the full run,
+       inside the floor's seed spread of 0.60 to 1.70 dB at each corner. At ss_cold the sum is
+       12.37 uV (81.17 dB) against 13.15 uV (80.63 dB) for the full run.
