@@ -22,7 +22,8 @@ module pamsd_model #(
   parameter real OTA1_CIN = 0.0,
   parameter real OTA1_SR_RISE = 1.0e15,  // V/s
   parameter real OTA1_SR_FALL = 1.0e15,
-  parameter real OTA1_VOS = 0.0,  // v(inp) - v(inn) at OTA1_Y0
+  parameter real OTA1_VOS = 0.0,  // v(inp) - v(inn) at OTA1_Y0, chopper state 0
+  parameter real OTA1_VOS_S1 = OTA1_VOS,  // the same in chopper state 1
   parameter real OTA1_Y0 = 0.8,
   parameter real OTA1_YMIN = 0.0,
   parameter real OTA1_YMAX = 1.8,
@@ -54,6 +55,17 @@ module pamsd_model #(
   parameter real INT1_ERR_D1_C0 = 0.0,
   parameter real INT1_ERR_D1_C1 = 0.0,
   parameter real INT1_ERR_D1_C2 = 0.0,
+  parameter real INT1_ERR_S1_D0_C0 = INT1_ERR_D0_C0,  // chopper state 1
+  parameter real INT1_ERR_S1_D0_C1 = INT1_ERR_D0_C1,
+  parameter real INT1_ERR_S1_D0_C2 = INT1_ERR_D0_C2,
+  parameter real INT1_ERR_S1_D1_C0 = INT1_ERR_D1_C0,
+  parameter real INT1_ERR_S1_D1_C1 = INT1_ERR_D1_C1,
+  parameter real INT1_ERR_S1_D1_C2 = INT1_ERR_D1_C2,
+
+  // CHOPPER
+  // OTA1's pair and mirror change places at each clk rise while the loop runs, so their offset
+  // and flicker noise change sign. State 0 in reset, in test and with CHOP low.
+  parameter bit CHOP = 1'b0,
 
   // RESET
   parameter real Y1_RESET = 0.6,  // at the first strobe after a release
@@ -107,6 +119,9 @@ module pamsd_model #(
   wire halt = !(run && !tm && !late2);
 
   real vin_sampled, y1_sampled;
+  logic chopper;  // chopper state
+  real flicker_held1;  // OTA1's flicker noise as the last transfer left it
+  real offset_held1;  // OTA1's input offset that y1 has settled to
 
   // one draw of unit variance from the seeded sequence
   function automatic real gauss();
@@ -153,11 +168,26 @@ module pamsd_model #(
             - (cf + cin) * e_a) / (cf + (cf + cin + cs) / gain);
   endfunction
 
-  function automatic real int1_error(input logic d, input real v);
+  function automatic real int1_error(input logic d, input logic state, input real v);
     real x = (v - VCM) / (VREFP - VCM);
+    if (state)
+      return d ? INT1_ERR_S1_D1_C0 + x * (INT1_ERR_S1_D1_C1 + x * INT1_ERR_S1_D1_C2)
+               : INT1_ERR_S1_D0_C0 + x * (INT1_ERR_S1_D0_C1 + x * INT1_ERR_S1_D0_C2);
     return d ? INT1_ERR_D1_C0 + x * (INT1_ERR_D1_C1 + x * INT1_ERR_D1_C2)
              : INT1_ERR_D0_C0 + x * (INT1_ERR_D0_C1 + x * INT1_ERR_D0_C2);
   endfunction
+
+  // OTA1's input offset in a chopper state, with the flicker noise that changes sign with it
+  function automatic real ota1_offset(input logic state, input real flicker);
+    return state ? OTA1_VOS_S1 - flicker : OTA1_VOS + flicker;
+  endfunction
+
+  // While int1 holds, the charge on its virtual-ground node stays, so a change of OTA1's offset
+  // moves y1 by (CF1 + OTA1_CIN) / CF1 of it. A transfer then starts from the moved y1.
+  task automatic track_offset(input real offset);
+    y1 = clip(y1 - (offset - offset_held1) * (CF1 + OTA1_CIN) / CF1, OTA1_YMIN, OTA1_YMAX);
+    offset_held1 = offset;
+  endtask
 
   initial begin
     for (int k = 0; k < POLES; k++) begin
@@ -165,7 +195,10 @@ module pamsd_model #(
       flicker1[k] = NOISE ? FLICKER1_RMS * gauss() : 0.0;
       flicker2[k] = NOISE ? FLICKER2_RMS * gauss() : 0.0;
     end
-    {run, tm, late1, late2, armed} = '0;
+    {run, tm, late1, late2, armed, chopper} = '0;
+    flicker_held1 = 0.0;
+    for (int k = 0; k < POLES; k++) flicker_held1 += flicker1[k];
+    offset_held1 = ota1_offset(1'b0, flicker_held1);
     y1 = Y1_RESET;
     y2 = Y2_RESET;
     bs = 1'b0;
@@ -188,12 +221,16 @@ module pamsd_model #(
     if (!rst_n) late1 <= 1'b0;
     else late1 <= tm;
 
-  // PHI1: strobe, then sample
+  // PHI1: strobe, chopper toggle, then sample
   always @(posedge clk) begin
     #1;
     if (!halt) begin
       bs = (y2 - VCM) > CMP_VOS;
       armed = 1'b1;
+      if (CHOP) begin
+        chopper = !chopper;
+        track_offset(ota1_offset(chopper, flicker_held1));
+      end
     end
   end
 
@@ -215,12 +252,14 @@ module pamsd_model #(
         q1 += CS1 * KTC1_RMS * gauss();
         q2 += CS2 * KTC2_RMS * gauss();
         advance_flicker(flicker_sum1, flicker_sum2);
-        vn1 = WHITE1_RMS * gauss() + flicker_sum1;
+        flicker_held1 = flicker_sum1;
+        vn1 = WHITE1_RMS * gauss();
         vn2 = WHITE2_RMS * gauss() + flicker_sum2;
       end
 
-      target1 = transfer(y1, q1, vdac, OTA1_VOS + vn1, CS1, CF1, OTA1_CIN, OTA1_GAIN, OTA1_Y0);
-      next1 = settle(y1, target1, TAU1, OTA1_SR_RISE, OTA1_SR_FALL) + int1_error(bs, vin_sampled);
+      track_offset(ota1_offset(chopper, flicker_held1));
+      target1 = transfer(y1, q1, vdac, offset_held1 + vn1, CS1, CF1, OTA1_CIN, OTA1_GAIN, OTA1_Y0);
+      next1 = settle(y1, target1, TAU1, OTA1_SR_RISE, OTA1_SR_FALL) + int1_error(bs, chopper, vin_sampled);
       target2 = transfer(y2, q2, vdac, OTA2_VOS + vn2, CS2, CF2, OTA2_CIN, OTA2_GAIN, OTA2_Y0);
       next2 = settle(y2, target2, TAU2, OTA2_SR_RISE, OTA2_SR_FALL);
       y1 = clip(next1, OTA1_YMIN, OTA1_YMAX);
@@ -236,6 +275,8 @@ module pamsd_model #(
       y2 = Y2_RESET;
       bs = 1'b0;
       armed = 1'b0;
+      chopper = 1'b0;
+      offset_held1 = ota1_offset(1'b0, flicker_held1);
     end
   end
 

@@ -98,6 +98,29 @@ def test_transfer_error_moves_the_average_twice(tmp_path):
     assert shift == pytest.approx(0.005, abs=0.002)
 
 
+# MODEL, CHOPPER
+
+def test_chopper_cancels_a_pair_offset(tmp_path):
+    # +4 and -4 mV in alternate cycles leave the average where no offset puts it
+    unchopped = dc_estimate(tmp_path, 0.25, ota1_vos=4e-3, ota1_vos_s1=-4e-3)
+    chopped = dc_estimate(tmp_path, 0.25, ota1_vos=4e-3, ota1_vos_s1=-4e-3, chop=1)
+    assert unchopped - dc_estimate(tmp_path, 0.25) == pytest.approx(-0.01, abs=0.003)
+    assert chopped - dc_estimate(tmp_path, 0.25) == pytest.approx(0.0, abs=0.0015)
+
+
+def test_chopper_keeps_an_offset_common_to_both_states(tmp_path):
+    shift = dc_estimate(tmp_path, 0.25, ota1_vos=4e-3, ota1_vos_s1=4e-3, chop=1) - dc_estimate(tmp_path, 0.25)
+    assert shift == pytest.approx(-0.01, abs=0.003)
+
+
+def test_transfer_error_of_state_one_acts_only_when_chopped(tmp_path):
+    # 2 mV on every y1 step of state 1, one transfer in two, is 2 mV at the input on average
+    unchopped = dc_estimate(tmp_path, 0.25, int1_err_s1_d0_c0=2e-3, int1_err_s1_d1_c0=2e-3)
+    chopped = dc_estimate(tmp_path, 0.25, int1_err_s1_d0_c0=2e-3, int1_err_s1_d1_c0=2e-3, chop=1)
+    assert unchopped == pytest.approx(dc_estimate(tmp_path, 0.25), abs=1e-9)
+    assert chopped - dc_estimate(tmp_path, 0.25, chop=1) == pytest.approx(0.005, abs=0.002)
+
+
 # MODEL, NOISE
 
 def sine_sndr(tmp_path, **params):
@@ -122,6 +145,13 @@ def test_flicker_noise_over_the_band(tmp_path):
     flicker = (300e-6) ** 2 / math.log(1000 / 3.9)
     sndr = sine_sndr(tmp_path, ota1_flicker=flicker, temp_c=-273.0)
     assert sndr == pytest.approx(expected_sndr(300e-6), abs=1.5)
+
+
+def test_chopper_takes_the_flicker_noise_out_of_the_band(tmp_path):
+    # the same 300 uV, chopped to fs/2, leaves the ideal loop's quantisation noise alone
+    flicker = (300e-6) ** 2 / math.log(1000 / 3.9)
+    sndr = sine_sndr(tmp_path, ota1_flicker=flicker, temp_c=-273.0, chop=1)
+    assert sndr > expected_sndr(300e-6) + 20
 
 
 # FILES
