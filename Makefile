@@ -21,12 +21,13 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; runs=; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-		echo "== run time of each bench, $$config"; \
-		$(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
+		runs="$$runs build/signoff/$$(basename $$config .toml)"; \
 	done; \
+	echo "== run time of each bench"; \
+	$(PYTHON) scripts/bench_times.py $$runs || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
