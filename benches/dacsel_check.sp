@@ -19,7 +19,7 @@ cselpb selpb 0 40f
 cseln seln 0 40f
 cselnb selnb 0 40f
 
-.save v(vdd) v(phi2) v(selp) v(selpb) v(seln) v(selnb) i(vvdd)
+.save v(vdd) v(phi2) v(d) v(selp) v(selpb) v(seln) v(selnb) i(vvdd)
 * Edges of well under 1 ns are measured on 10 ns steps, so the truncation error is held tighter.
 .options reltol=1e-4
 .tran 1n {3*tclk} 0 10n
@@ -85,6 +85,44 @@ while k < 4
   let k = k + 1
 end
 
+* SELECTED REFERENCE IN EACH PHI2 PHASE
+* VREFP is selected when selp is high and selpb low, VREFN when seln is high and selnb low. A
+* phase is wrong unless it selects exactly the reference that d asks for.
+let middles = vector(3)
+let middles[0] = 0.75*tclk
+let middles[1] = 1.75*tclk
+let middles[2] = 2.75*tclk
+let select_errors = 0
+let k = 0
+while k < 3
+  let t = middles[k]
+  meas tran sd find v(d) at=$&t
+  meas tran sp find v(selp) at=$&t
+  meas tran spb find v(selpb) at=$&t
+  meas tran sn find v(seln) at=$&t
+  meas tran snb find v(selnb) at=$&t
+  let want_p = 0
+  if sd > half
+    let want_p = 1
+  end
+  let got_p = 0
+  if sp > half
+    if spb < half
+      let got_p = 1
+    end
+  end
+  let got_n = 0
+  if sn > half
+    if snb < half
+      let got_n = 1
+    end
+  end
+  if abs(got_p - want_p) + abs(got_n - 1 + want_p) > 0
+    let select_errors = select_errors + 1
+  end
+  let k = k + 1
+end
+
 * DELAYS AND EDGES
 let t_on = 0.4*tclk
 let t_on1 = 1.4*tclk
@@ -126,6 +164,7 @@ let edge_max_ns = vecmax(edges)*1e9
 let power_uw = -idd*supply*1e6
 echo "level_errors = $&level_errors"
 echo "level_worst_mv = $&level_worst_mv"
+echo "select_errors = $&select_errors"
 echo "select_delay_ns = $&select_delay_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "power_uw = $&power_uw"

@@ -338,7 +338,12 @@ selects cannot glitch.
 
 Bench dacsel_check drives phi2, d and db through 50 Ohm with 1 ns edges into 40 fF loads and
 samples the four outputs in each of the four combinations of phi2 and d. An output more than 10 %
-of vdd from its expected rail counts as an error.
+of vdd from its expected rail counts as an error. In the middle of each of its three phi2 phases
+(d = 0, 1, 0) the bench also reads which reference the selects choose, VREFP when selp is high and
+selpb low and VREFN when seln is high and selnb low, and counts the phases that do not choose
+exactly the one that d asks for (select_errors, row dac_select, none allowed at every corner). With
+d and db swapped at the inputs of dacsel (the planted fault tests/faults/dacsel_inputs_swapped.patch)
+all three phases are counted.
 
 .. list-table:: dacsel_check, schematic
    :header-rows: 1
@@ -350,6 +355,11 @@ of vdd from its expected rail counts as an error.
      - ss_cold
      - ff_cold
    * - outputs at the wrong level
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phi2 phases with the wrong reference (row dac_select)
      - 0
      - 0
      - 0

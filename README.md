@@ -88,7 +88,8 @@ is the stricter case. The schematic of int1 no longer carries wire loads, so a r
 gives SIGNOFF PASS: every drawn cell has zero DRC errors in KLayout's and Magic's rules, matches its
 schematic in netgen and is extracted, and OTA1's gain is met on the extracted OTA1 at every corner.
 Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. The planted faults of
-signoff/pamsd.toml are caught too: the DAC select swapped fails dc_typical (-150 to -50 %FS), OTA1's
+signoff/pamsd.toml are caught too: d and db swapped at the inputs of dacsel fail dac_select (3 of 3 phi2
+phases select the wrong reference at every corner), OTA1's
 output stage drawn with 4 of its 13 current units takes the model to 24.5 to 41.0 dB through the
 characterisation and fails sndr, and a test-logic window one cycle short fails logic_bench (358
 mismatched readouts).
