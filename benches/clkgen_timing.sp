@@ -36,6 +36,7 @@ ctmb tmb 0 20f
 + v(crst) v(crstb) v(nref) v(nrefb) v(tm) v(tmb) i(vvdd)
 * Edges of well under 1 ns are measured on 10 ns steps, so the truncation error is held tighter.
 .options reltol=1e-4
+.options klu
 .tran 1n {16*tclk} 0 10n
 
 .control

@@ -35,6 +35,7 @@ cdb db 0 80f
 * The inputs differ by 10 uV on a 0.6 V level. At reltol=1e-5 the solver error alone turned
 * 10 uV decisions over, so the tolerances are two decades tighter than that.
 .options reltol=1e-7 vntol=1e-9
+.options klu
 .tran 1n {7.7*tclk} 0 10n
 
 .control

@@ -39,6 +39,7 @@ cdb db 0 80f
 
 * The modulator bench settings, 50 ns steps and default tolerances, on purpose
 .save v(d)
+.options klu
 .tran 50n {16.5*tclk}
 
 .control

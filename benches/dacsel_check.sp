@@ -22,6 +22,7 @@ cselnb selnb 0 40f
 .save v(vdd) v(phi2) v(d) v(selp) v(selpb) v(seln) v(selnb) i(vvdd)
 * Edges of well under 1 ns are measured on 10 ns steps, so the truncation error is held tighter.
 .options reltol=1e-4
+.options klu
 .tran 1n {3*tclk} 0 10n
 
 .control

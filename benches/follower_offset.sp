@@ -19,6 +19,7 @@ cpad aout 0 10p
 cbs bs 0 30f
 
 .save v(vin) v(aout)
+.options klu
 .tran 50n 40u
 
 .control

@@ -19,6 +19,7 @@ cpad aout 0 10p
 cbs bs 0 30f
 
 .save v(vin_src) v(aout)
+.options klu
 .tran 20n 120u
 
 .control

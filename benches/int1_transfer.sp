@@ -33,6 +33,7 @@ xint2 vdd 0 vbp y1 vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb 
 cpad aout 0 10p
 
 .save v(vg1) v(y1) v(y2) v(phi2e) v(vin_src) v(vrefp_src) v(vrefn_src)
+.options klu
 .tran 10n {7.5*tclk}
 
 .control

@@ -19,6 +19,7 @@ cpad aout 0 10p
 cbs bs 0 30f
 
 .save v(clk) v(rst_n) v(bs) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) vvdd#branch v(vrefp_src) vvrefp#branch v(vrefn_src) vvrefn#branch v(vcm_src) vvcm#branch v(vin_src)
+.options klu
 .tran 50n {162.75*tclk}
 
 .control

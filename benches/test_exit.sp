@@ -24,6 +24,7 @@ cpad aout 0 10p
 cbs bs 0 30f
 
 .save v(clk) v(rst_n) v(test) v(bs) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
+.options klu
 .tran 50n {166.75*tclk}
 
 .control

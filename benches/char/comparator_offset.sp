@@ -25,6 +25,7 @@ cd d 0 80f
 cdb db 0 80f
 
 .options reltol=1e-7 vntol=1e-9
+.options klu
 .tran 2n {2*ramp_end} 0 5n
 .control
 run

@@ -1,4 +1,5 @@
 ota1 characterisation for the loop model, phi2 load, output at 0.8 V
+* KLU breaks .noise, so this deck stays on the Sparse solver
 .options sparse
 
 * SUPPLIES, REFERENCES AND BIAS

@@ -44,6 +44,7 @@ vtgt tgt 0 0.6
 esrv srv vrefn y_f tgt 1
 rdc inn srv 1T
 
+.options klu
 .tran 1n {t_up + 2.5u} 0 2n
 .control
 set noaskquit

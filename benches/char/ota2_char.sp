@@ -1,4 +1,5 @@
 ota2 characterisation for the loop model, phi2 load, output at 0.6 V
+* KLU breaks .noise, so this deck stays on the Sparse solver
 .options sparse
 
 * SUPPLIES, REFERENCES AND BIAS

@@ -43,6 +43,8 @@ vtgt tgt 0 0.5
 esrv srv vrefn y_f tgt 1
 rdc inn srv 1T
 
+* KLU took ten times the steps and over a hundred times as long on this deck, so it stays on
+* the Sparse solver
 .tran 1n {t_up + 2.5u} 0 2n
 .control
 set noaskquit
