@@ -18,15 +18,17 @@ xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test aout bs pamsd
 cpad aout 0 10p
 cbs bs 0 30f
 
+* The average starts 20 us after the clk fall at 2.5 cycles that takes test, the settling time
+* that the follower rows allow.
 .save v(vin) v(aout)
 .options klu
-.tran 50n 40u
+.tran 50n 35u
 
 .control
 set num_threads=1
 run
-meas tran aout_avg avg v(aout) from=35u to=40u
-meas tran vin_avg avg v(vin) from=35u to=40u
+meas tran aout_avg avg v(aout) from=30u to=35u
+meas tran vin_avg avg v(vin) from=30u to=35u
 let offset = 1000*(aout_avg - vin_avg)
 echo "offset_mv = $&offset"
 .endc
