@@ -14,7 +14,10 @@ xbias vdd_b vss ibias vbp bias
 
 * OTAS AT THEIR INTEGRATOR OPERATING POINTS
 * Fixture: DC servos set y1 to 0.8 V and y2 to VCM with inp at VREFN
-xota1 vdd_1 vss vbp vrefn inn1 y1 ota1
+* chopper held in state 0
+vch ch 0 0
+vchb chb 0 {vdd}
+xota1 vdd_1 vss vbp vrefn inn1 y1 ch chb ota1
 esrv1 inn1 ofs1 y1 0 1
 vofs1 ofs1 0 -0.6
 xota2 vdd_2 vss vbp vrefn inn2 y2 ota2

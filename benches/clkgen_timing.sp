@@ -1,20 +1,24 @@
-clkgen phases, non-overlap, reset and test gating, supply current
+clkgen phases, non-overlap, reset and test gating, chopper phase, supply current
 .param tclk = 3.90625u
 
 * SUPPLY AND INPUTS
 * rst_n rises in the clk high phase of cycle 2, test is high from cycle 8.25 to 11.25, and rst_n
 * falls again at 14.1 cycles, inside the first phi1 after the post-test reset cycle, to show the
-* asynchronous clear.
+* asynchronous clear. rst_n rises again at 16.25 cycles for 32 counted cycles of the chopper,
+* and chop, high from the start, falls at 50.25 cycles.
 vvdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {tclk/2 - 5n} {tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk + 5n} {vdd} {14.1*tclk} {vdd} {14.1*tclk + 5n} 0)
+vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk + 5n} {vdd} {14.1*tclk} {vdd} {14.1*tclk + 5n} 0
++ {16.25*tclk} 0 {16.25*tclk + 5n} {vdd})
 rrst rst_src rst_n 50
 vtest test_src 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk + 5n} {vdd} {11.25*tclk} {vdd} {11.25*tclk + 5n} 0)
 rtest test_src test 50
+vchop chop_src 0 pwl(0 {vdd} {50.25*tclk} {vdd} {50.25*tclk + 5n} 0)
+rchop chop_src chop 50
 
 * DUT AND LOADS
-xdut vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb clkgen
+xdut vdd 0 clk rst_n test chop phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb ch chb clkgen
 cphi1 phi1 0 60f
 cphi1b phi1b 0 60f
 cphi2 phi2 0 40f
@@ -31,12 +35,14 @@ cnref nref 0 20f
 cnrefb nrefb 0 20f
 ctm tm 0 20f
 ctmb tmb 0 20f
+cch ch 0 30f
+cchb chb 0 30f
 
 .save v(vdd) v(clk) v(rst_n) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rst) v(rstb) v(prst) v(prstb)
-+ v(crst) v(crstb) v(nref) v(nrefb) v(tm) v(tmb) i(vvdd)
++ v(crst) v(crstb) v(nref) v(nrefb) v(tm) v(tmb) v(chop) v(ch) v(chb) i(vvdd)
 * Edges of well under 1 ns are measured on 10 ns steps, so the truncation error is held tighter.
 .options reltol=1e-4
-.tran 1n {16*tclk} 0 10n
+.tran 1n {54*tclk} 0 10n
 
 .control
 run
@@ -165,6 +171,78 @@ meas tran idd avg i(vvdd) from=$&t_power to=$&t_power_end
 let t_release_clk = 2.4*tclk
 meas tran ck_fall when v(clk)=$&half fall=1 td=$&t_release_clk
 meas tran rst_fall when v(rst)=$&half fall=1 td=$&t_release_clk
+
+* CHOPPER PHASE
+* ch must stay low in reset, in test mode, in the cycle after it and while chop is low, and must
+* change at every phi1 rise of the running loop, the first cycle after a release in state 0.
+let t_count = 17.5*tclk
+let t_count_end = 49.5*tclk
+let t_chop_low = 50.6*tclk
+let t_chop_end = 54*tclk
+let t_second = 16.25*tclk
+let t_cycle4 = 3.75*tclk
+let t_cycle5 = 4.75*tclk
+meas tran ch_rise_first when v(ch)=$&half rise=1 td=$&t_release
+meas tran ch_running_cycles when v(ch)=$&half rise=1 td=$&t_second
+meas tran ch_reset max v(ch) from=0 to=$&t_first
+meas tran ch_test max v(ch) from=$&t_test to=$&t_test_end
+meas tran ch_post max v(ch) from=$&t_post to=$&t_post_end
+meas tran ch_cleared max v(ch) from=$&t_clear to=$&t_second
+meas tran ch_chop_low max v(ch) from=$&t_chop_low to=$&t_chop_end
+meas tran chb_chop_low min v(chb) from=$&t_chop_low to=$&t_chop_end
+meas tran ck_first_rise when v(clk)=$&half rise=1 td=$&t_first
+meas tran ck_second_rise when v(clk)=$&half rise=1 td=$&t_second
+let t_second_toggle = 17.5*tclk
+meas tran phi1_second when v(phi1)=$&half rise=1 td=$&t_second_toggle
+* toggles of cycle 4 (to 1) and cycle 5 (to 0), against the phi1 rise and the other output
+meas tran phi1_c4 when v(phi1)=$&half rise=1 td=$&t_cycle4
+meas tran ch_c4 when v(ch)=$&half rise=1 td=$&t_cycle4
+meas tran chb_c4 when v(chb)=$&half fall=1 td=$&t_cycle4
+meas tran phi1_c5 when v(phi1)=$&half rise=1 td=$&t_cycle5
+meas tran ch_c5 when v(ch)=$&half fall=1 td=$&t_cycle5
+meas tran chb_c5 when v(chb)=$&half rise=1 td=$&t_cycle5
+* edges of ch in 32 running cycles and while chop is low
+let n_all = length(time)
+let above = v(ch) gt half
+let changed = above[1,n_all - 1] ne above[0,n_all - 2]
+let t_next = time[1,n_all - 1]
+* gt, since > would redirect the output of let
+let in_run = (t_next gt t_count) - (t_next gt t_count_end)
+let in_low = t_next gt t_chop_low
+let in_held = (t_next gt t_test) - (t_next gt t_post_end)
+let ch_edges_32 = mean(changed*in_run)*length(changed)
+let ch_edges_chop_low = mean(changed*in_low)*length(changed)
+let ch_edges_test = mean(changed*in_held)*length(changed)
+let held_ch = vector(5)
+let held_ch[0] = ch_reset
+let held_ch[1] = ch_test
+let held_ch[2] = ch_post
+let held_ch[3] = ch_cleared
+let held_ch[4] = ch_chop_low
+let ch_held_max_mv = vecmax(held_ch)*1e3
+let chb_chop_low_min_mv = chb_chop_low*1e3
+let ch_first_cycle = (ch_rise_first - ck_first_rise)/tclk
+let ch_first_after_reset_cycle = (ch_running_cycles - ck_second_rise)/tclk
+let ch_second_after_phi1_ns = (ch_running_cycles - phi1_second)*1e9
+let ch_after_phi1_ns = (ch_c4 - phi1_c4)*1e9
+let chb_after_phi1_ns = (chb_c5 - phi1_c5)*1e9
+let gap_rise = (ch_c4 - chb_c4)*1e9
+let gap_fall = (chb_c5 - ch_c5)*1e9
+let ch_break_ns = gap_rise
+if gap_fall < gap_rise
+  let ch_break_ns = gap_fall
+end
+echo "ch_edges_32 = $&ch_edges_32"
+echo "ch_edges_chop_low = $&ch_edges_chop_low"
+echo "ch_edges_test = $&ch_edges_test"
+echo "ch_held_max_mv = $&ch_held_max_mv"
+echo "chb_chop_low_min_mv = $&chb_chop_low_min_mv"
+echo "ch_first_cycle = $&ch_first_cycle"
+echo "ch_first_after_reset_cycle = $&ch_first_after_reset_cycle"
+echo "ch_after_phi1_ns = $&ch_after_phi1_ns"
+echo "ch_second_after_phi1_ns = $&ch_second_after_phi1_ns"
+echo "chb_after_phi1_ns = $&chb_after_phi1_ns"
+echo "ch_break_ns = $&ch_break_ns"
 
 * FIGURES
 let rst_release_ns = (rst_fall - ck_fall)*1e9

@@ -14,7 +14,7 @@ vtst test_src 0 {vdd}
 rtst test_src test 50
 
 * DUT AND PAD
-xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test aout bs pamsd
+xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
 cbs bs 0 30f
 

@@ -26,9 +26,9 @@ rdb db_src db 1k
 
 * BLOCKS
 xbias vdd 0 ibias vbp bias
-xclk vdd 0 clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb clkgen
+xclk vdd 0 clk rst_n test chop phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb ch chb clkgen
 xdac vdd 0 phi2 d db selp selpb seln selnb dacsel
-xint1 vdd 0 vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb y1 vg1 aout int1
+xint1 vdd 0 vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb ch chb y1 vg1 aout int1
 xint2 vdd 0 vbp y1 vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb y2 vg2 int2
 cpad aout 0 10p
 

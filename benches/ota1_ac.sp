@@ -1,4 +1,4 @@
-ota1 open-loop gain and unity-gain frequency with the phi2 load
+ota1 open-loop gain and unity-gain frequency with the phi2 load, in both chopper states
 
 * SUPPLIES, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -19,6 +19,10 @@ xbias vdd vss ibias vbp bias
 * heavier load of d = 1 is the one measured.
 vhi hi 0 {vdd}
 vlo lo 0 0
+
+* CHOPPER STATE, SET PER RUN BELOW
+vch ch 0 0
+vchb chb 0 {vdd}
 
 * PHI2 LOAD
 xcap cs1_l cs1_r cf1_l y1 vss cap_int1
@@ -53,14 +57,14 @@ rdc_vgl vgl vrefn 1T
 
 * Fixture: a replica OTA loads vgl with the real input capacitance, its output
 * held at 0.8 V by its own slow servo.
-xrep vdd vss vbp inp_rep vgl y_rep ota1
+xrep vdd vss vbp inp_rep vgl y_rep ch chb ota1
 rrep_f y_rep y_repf 1G
 crep_f y_repf 0 1
 vrep_tgt tgt_rep 0 0.8
 erep inp_rep vrefn tgt_rep y_repf 1
 
 * DEVICE UNDER TEST
-xdut vdd vss vbp inp1 inn y1 ota1
+xdut vdd vss vbp inp1 inn y1 ch chb ota1
 
 * Fixture: DC servo on inn holds y1 at vtgt. Its RC of 1e9 s puts the servo
 * loop crossover below 1 uHz. vac injects the test signal.
@@ -69,33 +73,71 @@ csrv_f y_f 0 1
 vtgt tgt 0 0.8
 esrv srv vrefn y_f tgt 1
 vac inn srv dc 0 ac 1
+* Fixture: without a start at VREFN on inn, the operating point at 0.3 V in chopper state 1
+* found a false solution with inn at -0.57 V and y1 below ground.
+.nodeset v(inn)={vrefn}
 
 .control
 set noaskquit
-let gain_low = 1e9
+set gain_worst = 1e9
+set ugf_worst = 1e9
+set levels_missed = 0
+op
+let vdd_now = v(vdd)
+set vddv = $&vdd_now
 
-* GAIN AT THREE OUTPUT LEVELS, 0.8 V LAST
-foreach level 300 1300 800
-  let target = $level/1000
-  alter vtgt dc = $&target
-  op
-  echo "y1_v_$level = $&v(y1)"
-  ac dec 20 0.01 100meg
-  let avol = v(y1)/(v(inp1) - v(inn))
-  let gdb = vdb(avol)
-  let g0 = gdb[0]
-  echo "gain_db_$level = $&g0"
-  if g0 < gain_low
-    let gain_low = g0
+foreach state 0 1
+  reset
+  set suffix = _state$state
+  if $state = 0
+    alter vch dc = 0
+    alter vchb dc = $vddv
+  else
+    alter vch dc = $vddv
+    alter vchb dc = 0
+  end
+  set gain_low = 1e9
+
+  * GAIN AT THREE OUTPUT LEVELS, 0.8 V LAST
+  * A level whose servo misses its target leaves the worst figures unprinted.
+  foreach level 300 1300 800
+    let target = $level/1000
+    set target_v = $&target
+    alter vtgt dc = $target_v
+    op
+    echo "y1_v_$level$suffix = $&v(y1)"
+    if abs(v(y1) - $target_v) > 0.01
+      set levels_missed = 1
+    end
+    ac dec 20 0.01 100meg
+    let avol = v(y1)/(v(inp1) - v(inn))
+    let gdb = vdb(avol)
+    let g0 = gdb[0]
+    echo "gain_db_$level$suffix = $&g0"
+    if g0 < $gain_low
+      set gain_low = $&g0
+    end
+  end
+
+  * UNITY-GAIN FREQUENCY AT 0.8 V
+  meas ac ugf_hz when gdb=0
+  let ugf_mhz = ugf_hz/1e6
+  let phase = 180/pi*cph(avol)
+  meas ac phase_at_ugf_deg find phase at=ugf_hz
+  echo "phase_at_ugf_deg$suffix = $&phase_at_ugf_deg"
+  echo "gain_db$suffix = $gain_low"
+  echo "ugf_mhz$suffix = $&ugf_mhz"
+  if $gain_low < $gain_worst
+    set gain_worst = $gain_low
+  end
+  if ugf_mhz < $ugf_worst
+    set ugf_worst = $&ugf_mhz
   end
 end
-
-* UNITY-GAIN FREQUENCY AT 0.8 V
-meas ac ugf_hz when gdb=0
-let ugf_mhz = ugf_hz/1e6
-let phase = 180/pi*cph(avol)
-meas ac phase_at_ugf_deg find phase at=ugf_hz
-echo "gain_db = $&gain_low"
-echo "ugf_mhz = $&ugf_mhz"
+* A level whose servo missed its target leaves the worst figures unprinted, so the run fails.
+if $levels_missed = 0
+  echo "gain_db = $gain_worst"
+  echo "ugf_mhz = $ugf_worst"
+end
 .endc
 .end

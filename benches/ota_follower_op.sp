@@ -27,7 +27,8 @@ xpark cf1_l vrefn lo vss nswitch
 xreset vg1 y1 hi lo vdd vss tgate
 xtest vdd vss hi lo lo hi lo hi vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
-xdut vdd vss vbp inp1 vg1 y1 ota1
+* chopper in state 0, as in test mode
+xdut vdd vss vbp inp1 vg1 y1 lo hi ota1
 
 * Fixture: copy of the four ota1 tail units, its drain held at the tail node
 * of the DUT to read the tail current

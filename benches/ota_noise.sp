@@ -5,7 +5,10 @@ vss vss 0 0
 ibias vdd ibias 0.5u
 xbias vdd vss ibias vbp bias
 vin inp 0 dc {vrefn} ac 1
-xdut vdd vss vbp inp inn y ota1
+* chopper held in state 0
+vch ch 0 0
+vchb chb 0 {vdd}
+xdut vdd vss vbp inp inn y ch chb ota1
 cload y 0 3p
 
 * Fixture: DC servo holds y at 0.8 V, open above 1 uHz

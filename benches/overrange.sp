@@ -17,7 +17,7 @@ rvin vin_src vin 100
 vtest test 0 0
 
 * DUT AND LOADS
-xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test aout bs pamsd
+xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
 cbs bs 0 30f
 

@@ -28,7 +28,8 @@ xpark1 cf1_l vrefn hi vss nswitch
 xreset1 vg1 y1 hi lo vdd vss tgate
 xtest vdd vss lo hi hi lo lo hi vin vrefn vcm inp1 y1 aout testsw
 cpad aout 0 10p
-xota1 vdd vss vbp inp1 vg1 y1 ota1
+* chopper in state 0, as in reset
+xota1 vdd vss vbp inp1 vg1 y1 lo hi ota1
 
 * SECOND INTEGRATOR
 xcap2 cs2_l cs2a_r cs2b_r cf2_l y2 vss cap_int2

@@ -16,3 +16,7 @@ vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {tclk/2 - 5n} {tclk})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk + 5n} {vdd})
 rrst rst_src rst_n 50
+
+* CHOPPED MODE, THE NORMAL MODE
+vchop chop_src 0 {vdd}
+rchop chop_src chop 50

@@ -19,7 +19,7 @@ vtest test_src 0 pwl(0 {vdd} {6.25*tclk} {vdd} {6.25*tclk + 5n} 0)
 rtest test_src test 50
 
 * DUT AND LOADS
-xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test aout bs pamsd
+xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
 cbs bs 0 30f
 

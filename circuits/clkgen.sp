@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk rst_n test phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb
+.subckt clkgen vdd vss clk rst_n test chop phi1 phi1b phi1e phi2 phi2b phi2e rst rstb prst prstb crst crstb nref nrefb tm tmb ch chb
 
 * CLOCK INPUT
 * PMOS twice the NMOS for even edges on ck and ckb, which feed the phase requests
@@ -294,6 +294,90 @@ xk3p hold2_pullup phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xk3r hold2_ramp vss hold2_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4n hold2 hold2_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4p hold2 hold2_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CHOP FLIP-FLOP
+* the same cell as the test flip-flop, with chop as its data
+xc1n chop ffck chop_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1p chop ffckb chop_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2p chop_master_b chop_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3p chop_master_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2n chop_master_b chop_master chop_master_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3n chop_master_stack rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4n chop_master_hold chop_master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4p chop_master_hold chop_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc5n chop_master_hold ffckb chop_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc5p chop_master_hold ffck chop_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6n chop_master_b ffckb chop_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6p chop_master_b ffck chop_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc7p chop_stack chop_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc8p chop_sampled clear chop_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc7n chop_sampled chop_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc8n chop_sampled clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc9n chop_slave_hold chop_sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc9p chop_slave_hold chop_sampled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc10n chop_slave_hold ffck chop_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc10p chop_slave_hold ffckb chop_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CHOPPER ENABLE
+* chop_clear = NAND(enable, chop_sampled) holds the chopper in state 0 while the loop is halted
+* (rst_n sampled low, test mode and the cycle after it) and while chop is sampled low.
+xi1p chop_clear enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p chop_clear chop_sampled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n chop_clear enable chop_clear_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n chop_clear_stack chop_sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3n chop_run chop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p chop_run chop_clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CHOPPER TOGGLE
+* The master is open while phi2 is high and the slave while phi1 is high, so the two are never
+* open together and the state cannot run round the loop within one time step. Its nodes carry
+* 2 fF of wiring too, because without it the closed slave flipped in one 4.6 ns step at tt,
+* 4 ns before phi1 rose. The state changes at the rise of phi1 and the master takes its
+* complement in phi2. chop_clear forces the state to 0 at once. Reset and test mode hold every
+* phase, so the master keeps 0 and the first cycle after them is in state 0.
+* master, open while phi2 is high
+xy1n chop_state_b phi2 toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy1p chop_state_b phi2b toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy2p toggle_master_b toggle_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy3p toggle_master_b chop_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy2n toggle_master_b toggle_master toggle_master_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy3n toggle_master_stack chop_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy4n toggle_master_hold toggle_master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy4p toggle_master_hold toggle_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy5n toggle_master_hold phi2b toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy5p toggle_master_hold phi2 toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* slave, open while phi1 is high
+xy6n toggle_master_b phi1 toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy6p toggle_master_b phi1b toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy7p toggle_stack toggle_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy8p chop_state chop_clear toggle_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy7n chop_state toggle_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy8n chop_state chop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy9n chop_state_b chop_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy9p chop_state_b chop_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy10n chop_state_b phi1b toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy10p chop_state_b phi1 toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CHOPPER OUTPUTS
+* ch_request = NOR(chop_state_b, chb) and chb_request = NOR(chop_state, ch), so each output rises
+* only after the other has fallen and the two sets of chopper switches are never on together.
+* The 0.42/0.84 drivers take the 30 fF of OTA1's chopper gates and their wiring.
+xz1p ch_request_stack chop_state_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz2p ch_request chb ch_request_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz1n ch_request chop_state_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz2n ch_request chb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz3p chb_request_stack chop_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz4p chb_request ch chb_request_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz3n chb_request chop_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz4n chb_request ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz5n ch_drive ch_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz5p ch_drive ch_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz6n ch ch_drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz6p ch ch_drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xz7n chb_drive chb_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz7p chb_drive chb_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz8n chb chb_drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xz8p chb chb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * WIRE LOADS
 * 2 fF of estimated wiring on every flip-flop node. With device capacitance alone, a transient at
 * ff, 1.7 V, 70 C carried a post-test latch through both states in one time step.
@@ -321,4 +405,16 @@ cw_late2_master_hold late2_master_hold vss 2f
 cw_late2_slave late2_slave vss 2f
 cw_late2_slave_hold late2_slave_hold vss 2f
 cw_late2 late2 vss 2f
+cw_chop_master chop_master vss 2f
+cw_chop_master_b chop_master_b vss 2f
+cw_chop_master_hold chop_master_hold vss 2f
+cw_chop_slave chop_slave vss 2f
+cw_chop_slave_hold chop_slave_hold vss 2f
+cw_chop_sampled chop_sampled vss 2f
+cw_toggle_master toggle_master vss 2f
+cw_toggle_master_b toggle_master_b vss 2f
+cw_toggle_master_hold toggle_master_hold vss 2f
+cw_toggle_slave toggle_slave vss 2f
+cw_chop_state chop_state vss 2f
+cw_chop_state_b chop_state_b vss 2f
 .ends clkgen

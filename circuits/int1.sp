@@ -1,4 +1,4 @@
-.subckt int1 vdd vss vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb y1 vg1 aout
+.subckt int1 vdd vss vbp vin vcm vrefp vrefn phi1 phi1b phi1e phi2e selp selpb seln selnb rst rstb prst prstb crst crstb nref nrefb tm tmb ch chb y1 vg1 aout
 xcap cs1_l cs1_r cf1_l y1 vss cap_int1
 
 * input switch, four gates for Ron under 40 kOhm at 0.9 V at ss_cold
@@ -36,7 +36,7 @@ xpark cf1_l vrefn prst vss nswitch
 * short from vg1 to y1, the follower feedback in reset and test mode
 xreset vg1 y1 rst rstb vdd vss tgate
 
-xota vdd vss vbp inp1 vg1 y1 ota1
+xota vdd vss vbp inp1 vg1 y1 ch chb ota1
 xtest vdd vss tm tmb crst crstb nref nrefb vin vrefn vcm inp1 y1 aout testsw
 
 .ends int1

@@ -50,14 +50,15 @@ cw_y1 y1 0 50f
 rdc_vgl vgl vrefn 1T
 
 * Fixture: a replica OTA loads vgl with the real input capacitance
-xrep vdd vss vbp inp_rep vgl y_rep ota1
+xrep vdd vss vbp inp_rep vgl y_rep lo hi ota1
 rrep_f y_rep y_repf 1G
 crep_f y_repf 0 1
 vrep_tgt tgt_rep 0 0.8
 erep inp_rep vrefn tgt_rep y_repf 1
 
 * DEVICE UNDER TEST
-xdut vdd vss vbp inp1 inn y1 ota1
+* chopper held in state 0, in every OTA1 of this deck
+xdut vdd vss vbp inp1 inn y1 lo hi ota1
 
 * Fixture: DC servo on inn holds y1 at 0.8 V, open above 1 uHz, vac carries the test signal
 rsrv_f y1 y_f 1G
@@ -74,7 +75,7 @@ cshort y1 0 1e-21
 ibias_n vdd ibias_n 0.5u
 xbias_n vdd vss ibias_n vbp_n bias
 vnoise inp_n 0 dc {vrefn} ac 1
-xnoise vdd vss vbp_n inp_n inn_n y_n ota1
+xnoise vdd vss vbp_n inp_n inn_n y_n lo hi ota1
 cload_n y_n 0 3p
 rsrv_n y_n y_nf 1G
 csrv_n y_nf 0 1

@@ -34,7 +34,8 @@ xy2 y1 cs2_l lo hi vdd vss tgate
 rcs2 cs2_l vrefn 1k
 cw_inn inn 0 60f
 cw_y1 y1 0 50f
-xdut vdd vss vbp inp1 inn y1 ota1
+* chopper held in state 0
+xdut vdd vss vbp inp1 inn y1 lo hi ota1
 
 * Fixture: inn has no DC path, so 1 TOhm from a servo holds y1 at 0.6 V before the first
 * step. With 12 pF on inn its time constant is 12 s.
