@@ -329,11 +329,16 @@ xi3p chop_run chop_clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 
 * CHOPPER TOGGLE
 * The master is open while phi2 is high and the slave while phi1 is high, so the two are never
-* open together and the state cannot run round the loop within one time step. Its nodes carry
-* 2 fF of wiring too, because without it the closed slave flipped in one 4.6 ns step at tt,
-* 4 ns before phi1 rose. The state changes at the rise of phi1 and the master takes its
-* complement in phi2. chop_clear forces the state to 0 at once. Reset and test mode hold every
-* phase, so the master keeps 0 and the first cycle after them is in state 0.
+* open together and the state cannot run round the loop within one time step. The state changes
+* at the rise of phi1 and the master takes its complement in phi2. chop_clear forces the state to
+* 0 at once. Reset and test mode hold every phase, so the master keeps 0 and the first cycle after
+* them is in state 0.
+* A closed latch still flipped within one solver step, the slave at tt with 1 fF of devices on its
+* nodes and the master at ss_cold with 2 fF of wiring added, because a swing of a few fC stays
+* under the solver's charge tolerance of 10 fC. A 2 x 2 MIM unit (about 9 fF) on the storage
+* node of each latch makes such a step fail its error test.
+xym toggle_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xys toggle_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * master, open while phi2 is high
 xy1n chop_state_b phi2 toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy1p chop_state_b phi2b toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

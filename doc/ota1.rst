@@ -22,7 +22,9 @@ pfet_01v8 of W/L = 8/4 carrying 0.5 uA. The OTAs mirror vbp in whole units.
      - Ports, in order
    * - bias
      - vdd vss ibias vbp
-   * - ota1, ota2
+   * - ota1
+     - vdd vss vbp inp inn out ch chb
+   * - ota2
      - vdd vss vbp inp inn out
 
 .. list-table:: OTA1 sizes (W/L in um)
@@ -60,6 +62,14 @@ pfet_01v8 of W/L = 8/4 carrying 0.5 uA. The OTAs mirror vbp in whole units.
      - cap_mim_m3_1 29 x 29
      - 
      - 1.70 pF at tt
+   * - input chopper
+     - 4 nswitch (nfet 1/0.15)
+     - 
+     - 1.1 kOhm at 0.2 V and 6.7 kOhm at 0.7 V at ss_cold
+   * - output chopper
+     - 4 x 2 nswitch in parallel
+     - 
+     - 6 kOhm at 0.75 V at ss_cold, pole with the mirror's gates above 15 MHz
 
 OTA2 uses the same topology at 0.5 uA in the tail and 1 uA in the output stage (1.5 uA in all). Its
 pair is 2 x 30/0.5 a side, its mirror 1/8, its output 4 x 1/8, and its Miller network is Cc = 0.81
@@ -75,6 +85,101 @@ that remains is 0.2 to 0.6 mV (vg_phi2_v less VREFN, ota1_loop, all four corners
 
 The pair, the mirror and the bias unit row each end in two dummies, which circuits/ota1.sp lists
 with every terminal on cs, vss and vdd respectively, so they carry no current.
+
+Chopper
+-------
+
+OTA1 is chopped at fs/2, so that the offset and flicker noise of its pair and mirror move to
+128 kHz and out of the band. The chopper has three sets of NMOS switches.
+
+- The input chopper puts inn on the gates of pair half a (the xpn devices) and inp on half b in
+  state 0, and swaps them in state 1. The gates sit at VREFN in conversion and follow vin up to
+  0.7 V in test mode, where the chopper rests in state 0, so a single nswitch does for each.
+- The drain of each pair half stays with its own mirror device, a with xld and b with xlo. The
+  output chopper takes branch a to the mirror's gates (d1) and branch b to the first-stage output
+  (d2) in state 0, and the other way round in state 1. The half whose gate sees inn therefore
+  always drives d1, and the polarity of the OTA never changes.
+- Both branch nodes sit near 0.7 V, where a 1/0.15 NMOS reaches 12 kOhm at ss_cold (bench
+  switch_ron style sweep of a single device). Two in parallel keep the pole with the 1.4 pF of the
+  mirror's gates near 19 MHz. No switch carries DC current, so their resistance moves no
+  operating point.
+
+.. list-table:: Chopper states
+   :header-rows: 1
+
+   * - State
+     - ch, chb
+     - Gates of half a, half b
+     - Branch a, branch b to
+   * - 0
+     - low, high
+     - inn, inp
+     - d1, d2
+   * - 1
+     - high, low
+     - inp, inn
+     - d2, d1
+
+ch and chb come from clkgen (doc/clocking.rst). The state changes at the rise of phi1, holds in
+reset, in test mode and in the cycle after it, and while chop is low.
+
+On the schematic both states are the same circuit with the halves renamed, so every figure below
+is the same in both states to the digits shown. The extraction will break that symmetry. The
+benches ota1_ac and ota1_loop run both states and print each figure with a suffix _state0 or
+_state1, and the worse of the two under the row's own name. The characterisation decks
+(benches/char/) and the operating-point and noise benches hold the chopper in state 0.
+
+.. list-table:: OTA1 with the chopper, schematic, both states alike (``signoff sim signoff/pamsd.toml ota1_ac ota1_loop --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2``)
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - ugf_mhz
+     - pm_deg
+     - pm_hold_deg
+     - pm_follower_deg
+     - zero_ratio
+   * - tt
+     - 76.8
+     - 1.47
+     - 68.8
+     - 78.1
+     - 68.8
+     - 1.76
+   * - ss_hot
+     - 64.3
+     - 0.91 (missed)
+     - 71.2
+     - 81.8
+     - 73.0
+     - 1.48
+   * - ss_cold
+     - 78.5
+     - 1.37
+     - 77.4
+     - 84.1
+     - 75.7
+     - 1.39
+   * - ff_cold
+     - 79.0
+     - 1.62
+     - 64.8
+     - 73.1
+     - 63.2
+     - 2.25
+
+Every row holds in both states except the open-loop unity-gain frequency at ss_hot, which is
+0.91 MHz against the 1 MHz of the specification. The same bench with the unchopped OTA1 gave
+1.31 MHz and 79.5 dB at 0.8 V there, against 0.91 MHz and 66.0 dB with the chopper. The loop
+benches do not see the loss, since the phi2 crossover at ss_hot is 0.95 MHz with 71.2 degrees,
+and an OTA1 alone with ideal sources in a short deck at ss_hot gave the unchopped 79.5 dB, so the
+cause lies in the chopper's interplay with the phi2 load of ota1_ac and is not found yet (see
+doc/notes.rst). Cc, Rz and the switch sizes are unchanged.
+
+The chopper is not drawn yet. build/gds/ota1.gds and int1.gds are the unchopped layouts, whose
+ports no longer match circuits/ota1.sp and circuits/int1.sp, so the figures of OTA1 under Results
+below are those of the unchopped OTA1, and LVS of ota1 and int1 in signoff/int1.toml fails until
+layout/ota1.py and layout/int1.py draw the switches and route ch and chb.
 
 Flicker noise
 -------------
