@@ -51,9 +51,11 @@ cw_cf1l cf1_l 0 10f
 cw_vgl vgl 0 50f
 cw_y1 y1 0 50f
 
-* Fixture: vgl has no DC path in phi2, so a 1 TOhm resistor holds it at VREFN
-* with its pole near 0.03 Hz.
-rdc_vgl vgl vrefn 1T
+* Fixture: vgl has no DC path in phi2, so 100 MOhm holds it at VREFN, with its pole near
+* 130 Hz, far below the unity-gain frequency. Through 1 TOhm the junction leakage took vgl
+* below ground at ss_hot, where the replica's off chopper switch conducted and its servo
+* latched with its input at -0.64 V and its output at 1.64 V.
+rdc_vgl vgl vrefn 100Meg
 
 * Fixture: a replica OTA loads vgl with the real input capacitance, its output
 * held at 0.8 V by its own slow servo.
@@ -73,8 +75,9 @@ csrv_f y_f 0 1
 vtgt tgt 0 0.8
 esrv srv vrefn y_f tgt 1
 vac inn srv dc 0 ac 1
-* Fixture: without a start at VREFN on inn, the operating point at 0.3 V in chopper state 1
-* found a false solution with inn at -0.57 V and y1 below ground.
+* Fixture: the servo on inn has a false solution with inn below ground, where the off chopper
+* switches conduct. Without a start at VREFN the operating point found it at 0.3 V in chopper
+* state 1 at tt (inn at -0.57 V).
 .nodeset v(inn)={vrefn}
 
 .control

@@ -45,6 +45,9 @@ The clkgen is 134 transistors, most of them minimum size. The phi1 and phi1b dri
    * - test
      - in
      - sampled at the clk fall
+   * - chop
+     - in
+     - chopped mode while high, sampled at the clk fall
    * - phi1, phi1b
      - out
      - sampling phase while clk is high, and its complement (60 fF each)
@@ -63,6 +66,9 @@ The clkgen is 134 transistors, most of them minimum size. The phi1 and phi1b dri
    * - tm, tmb
      - out
      - sampled test and its complement (20 fF each)
+   * - ch, chb
+     - out
+     - OTA1 chopper state and its complement, low and high in state 0 (30 fF each)
 
 Reset and test mode
 ~~~~~~~~~~~~~~~~~~~
@@ -210,6 +216,95 @@ starting at 0 V (uic), as after an operating point that failed. Times are at vdd
 The zero start lifts the phases to at most 226 mV (ff_cold) in the first 0.1 ns, while the
 internal nodes charge, which is below the threshold of the switches they drive. The non-overlap
 spreads from 14.5 ns at ff_cold to 26 ns at the slow corners, and the early lead from 8 to 14 ns.
+
+Chopper phase
+~~~~~~~~~~~~~
+
+ch and chb set the state of OTA1's chopper (doc/ota1.rst). A third flip-flop, the same cell as the
+test flip-flop, samples chop at the clk fall. chop_clear = NAND(enable, chop_sampled) is high while
+the loop is halted (rst_n sampled low, test mode and the cycle after it) and while chop is sampled
+low, and it forces the state to 0 at once.
+
+The state itself is a toggle flip-flop whose master is open while phi2 is high and whose slave is
+open while phi1 is high. The two are never open together, and the state changes about 2 ns after
+the rise of phi1, at the start of the phase in which the first integrator holds. Since every phase
+is held in reset and test mode, the master keeps 0 there, so the first cycle after a release runs
+in state 0 and the first toggle comes at the second phi1. The storage node of each latch carries a
+2 x 2 um MIM unit (doc/notes.rst). ch = BUF(NOR(state_b, chb)) and chb = BUF(NOR(state, ch)), so
+each output rises only after the other has fallen.
+
+clkgen_timing drives chop high through 50 Ohm from the start and low from 50.25 cycles. rst_n
+rises again at 16.25 cycles after the asynchronous clear, and the run lasts 54 cycles. The figures
+below are from ``signoff sim signoff/pamsd.toml clkgen_timing --corner CORNER`` on the schematic.
+
+.. list-table:: clkgen_timing, chopper phase, schematic
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - edges of ch in 32 running cycles (ch_edges_32)
+     - 32
+     - 32
+     - 32
+     - 32
+   * - edges of ch in test mode and the cycle after it
+     - 0
+     - 0
+     - 0
+     - 0
+   * - edges of ch while chop is low
+     - 0
+     - 0
+     - 0
+     - 0
+   * - highest ch in reset, test mode, the cycle after it, the clear and with chop low (mV)
+     - 0.020
+     - 0.020
+     - 0.018
+     - 0.021
+   * - lowest chb while chop is low (mV)
+     - 1800
+     - 1700
+     - 1700
+     - 1900
+   * - first ch rise after the first clk rise of a release, both releases (cycles)
+     - 1.008
+     - 1.011
+     - 1.011
+     - 1.006
+   * - ch rise after the phi1 rise, first and second release (ns)
+     - 1.28, 1.29
+     - 1.91, 1.91
+     - 1.97, 1.96
+     - 0.90, 0.91
+   * - chb rise after the phi1 rise (ns)
+     - 1.58
+     - 2.30
+     - 2.40
+     - 1.14
+   * - lower of the two gaps between one output falling and the other rising (ns)
+     - 0.40
+     - 0.54
+     - 0.60
+     - 0.31
+   * - supply current, four running cycles (uA)
+     - 0.280
+     - 0.262
+     - 0.250
+     - 0.313
+   * - power, loads included (uW)
+     - 0.504
+     - 0.445
+     - 0.425
+     - 0.594
+
+The chopper phase and its 30 fF loads add 0.07 uW to clkgen at tt (0.504 against 0.436 uW). The
+other figures of the table above move by less than 0.3 ns with it, and the table keeps the runs
+without the chopper.
 
 Comparator
 ----------

@@ -281,3 +281,39 @@ CI time with the block runs beside the transistors
   1.9 minutes over the 30-minute aim, and a later CI run of the same benches took 25 min 15 s. The
   15 modulator runs of 6 to 8 minutes each under load set the time.
 
+
+Chopper toggle latch flipping within one step
+---------------------------------------------
+
+- Failure: in clkgen_timing the chopper state changed 4 ns before phi1 rose at tt, with the slave
+  closed, and at ss_cold 3 of 32 toggles were lost because the closed master flipped in the
+  non-overlap gap before phi1.
+- Cause: each latch went through both of its states within one solver step of about 1.6 to 4.6 ns.
+  A node of 1 to 3 fF swings only a few fC, which stays under the solver's charge tolerance of
+  10 fC, so such a step passes its error test. 2 fF of wiring on every node was not enough.
+- Fix: a 2 x 2 um MIM unit (about 9 fF) on the storage node of the master and of the slave. At
+  ss_cold clkgen_timing then counts 32 edges of ch in 32 running cycles, each about 2 ns after
+  the rise of phi1.
+
+False operating point of ota1_ac in chopper state 1
+---------------------------------------------------
+
+- Failure: with the chopper in state 1, the 0.3 V level of ota1_ac settled with y1 at -0.47 V and
+  inn at -0.57 V, and printed a gain of -49.9 dB (tt, schematic). State 0, and state 1 run first,
+  were right.
+- Cause: the DC servo on inn has a second solution in which the inputs sit below ground, and the
+  Newton path of state 1 found it.
+- Fix: a .nodeset of inn at VREFN. Every level also checks that y1 is within 10 mV of its target,
+  or the worst figures are left unprinted and the run fails.
+
+Replica servo of ota1_ac latched below ground
+---------------------------------------------
+
+- Failure: with the chopper, ota1_ac at ss_hot gave 0.91 MHz and 66.0 dB at 0.8 V in both states
+  (schematic), against 1.31 MHz and 79.5 dB with the unchopped OTA1 in the same bench.
+- Cause: the fixture's 1 TOhm from vgl to VREFN lost against the junction leakage at 70 C and
+  vgl fell below ground. The off chopper switch of the replica OTA1 then conducted from its source
+  below ground, and the replica's servo latched with inp_rep at -0.64 V and y_rep at 1.64 V, which
+  loaded y1 through VREFN. The unchopped replica has no such path, and vgl sat at 0.11 V.
+- Fix: 100 MOhm from vgl to VREFN in ota1_ac and in the characterisation deck ota1_char. Its pole
+  near 130 Hz is far below the unity-gain frequency, and ss_hot gives 68.6 dB and 1.31 MHz again.

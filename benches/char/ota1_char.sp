@@ -46,8 +46,9 @@ cw_cf1l cf1_l 0 10f
 cw_vgl vgl 0 50f
 cw_y1 y1 0 50f
 
-* Fixture: vgl has no DC path in phi2, so 1 TOhm holds it at VREFN
-rdc_vgl vgl vrefn 1T
+* Fixture: vgl has no DC path in phi2, so 100 MOhm holds it at VREFN. Through 1 TOhm the
+* junction leakage at ss_hot took it below ground, where the replica's chopper conducted.
+rdc_vgl vgl vrefn 100Meg
 
 * Fixture: a replica OTA loads vgl with the real input capacitance
 xrep vdd vss vbp inp_rep vgl y_rep lo hi ota1
