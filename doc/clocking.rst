@@ -302,9 +302,10 @@ below are from ``signoff sim signoff/pamsd.toml clkgen_timing --corner CORNER`` 
      - 0.425
      - 0.594
 
-The chopper phase and its 30 fF loads add 0.07 uW to clkgen at tt (0.504 against 0.436 uW). The
-other figures of the table above move by less than 0.3 ns with it, and the table keeps the runs
-without the chopper.
+The table under Results keeps the runs without the chopper. Against the same bench and corner
+without it (tt, run once outside signoff on the earlier clkgen), the chopper phase and its 30 fF
+loads raise the power from 0.442 to 0.504 uW, and the third flip-flop on the clear and the
+flip-flop clock delays the fall of rst by 0.4 ns (6.13 against 5.72 ns).
 
 Comparator
 ----------
