@@ -21,11 +21,11 @@ RISER, SLOT = 0.4, 1.0
 GAP = 1.6                    # between switch cells, room for one drop from each side
 BELOW = ["phi1", "selp", "seln", "phi1e", "phi2e", "prst", "prstb", "rst", "nref", "crst", "tm", "inp1"]
 # clocks nearest the row, the virtual ground furthest from them and beside the supplies
-ABOVE = ["phi1b", "selpb", "rstb", "nrefb", "crstb", "tmb", "vrefp", "vin", "vcm", "aout", "vrefn_soft",
+ABOVE = ["ch", "chb", "phi1b", "selpb", "rstb", "nrefb", "crstb", "tmb", "vrefp", "vin", "vcm", "aout", "vrefn_soft",
          "cs1_l", "cs1_r", "cf1_l", "y1", "vbp", "vrefn", "vg1", "vdd", "vss"]
 PORTS = ["vdd", "vss", "vbp", "vin", "vcm", "vrefp", "vrefn", "phi1", "phi1b", "phi1e", "phi2e", "selp",
          "selpb", "seln", "selnb", "rst", "rstb", "prst", "prstb", "crst", "crstb", "nref", "nrefb", "tm",
-         "tmb", "y1", "vg1", "aout"]
+         "tmb", "ch", "chb", "y1", "vg1", "aout"]
 
 # SWITCH ROW
 # instance, cell and the nets of its terminals, as in int1.sp
@@ -141,7 +141,10 @@ def draw_int1(d):
     at_ota = {name: shifted(port, ota_x, ota_y) for name, port in ota_ports.items()}
     ota_right = round(ota_x + ota_box.right * 0.001, 3)
     out_riser = round(ota_right + 1.0, 3)
-    holes = [(cap_right + 0.3, column_right + 0.7), (out_riser - 0.7, out_riser + RISER + 0.7)]
+    # ch and chb drop from OTA1's lower edge beside the column, so the hole under the column
+    # takes them too
+    chop_right = max(at_ota[name][3] for name in ("ch", "chb"))
+    holes = [(cap_right + 0.3, chop_right + 0.7), (out_riser - 0.7, out_riser + RISER + 0.7)]
 
     # SWITCH ROW
     x = round(cs_riser + RISER + 1.0, 3)
@@ -204,6 +207,11 @@ def draw_int1(d):
         d.rect(cell, "met2", x1, port[2], port[3], port[4])
     port = at_ota["out"]
     channels.drop("y1", out_riser, out_riser + RISER, port[4])
+
+    # the chopper phases straight down from OTA1, crossing the channel's tracks at right angles
+    for net in ("ch", "chb"):
+        _, x1, _, x2, y2 = at_ota[net]
+        channels.drop(net, x1, x2, y2)
     d.rect(cell, "met2", port[1], port[2], out_riser + RISER, port[4])
 
     # supplies: row rails up the column, array and OTA1 straight down

@@ -1,4 +1,7 @@
-from leaves import boxes, cached, finish, gate_via, offset, strip_via
+import klayout.db as db
+
+from base import um
+from leaves import boxes, cached, draw_nswitch, finish, gate_via, offset, strip_via
 
 # DEVICES
 PAIR = dict(w=40, l=0.5, nf=1)
@@ -14,16 +17,15 @@ UNIT_PITCH = 5.43
 MIRROR_PITCH = 21.43
 OUTPUT_PITCH = (5.43, 2.57)
 
-# Row orders, one letter a device. A is xpn (inn, d1), B is xpp (inp, d2), T a tail unit, O an
-# output current source unit, L xld, R xlo, D a dummy.
+# Row orders, one letter a device. A is xpn (gate_a, drain_a), B is xpp (gate_b, drain_b), T a
+# tail unit, O an output current source unit, L xld, R xlo, D a dummy.
 PAIR_ORDER = "D" + "ABBA" * 5 + "D"
 UNIT_ORDER = "DOOTOOOTOOOTOOOTOOD"
 MIRROR_ORDER = "DLRRLD"
 
 # FLOOR PLAN (um)
 LEFT = 3.5              # left side of the rows, clear of the vertical wires
-D1_X = (0.7, 1.1)       # d1 down from the pair to the mirror
-D2_X = (2.2, 2.6)       # d2 down through the left end of Rz, and cs up to the tail
+D2_X = (2.2, 2.6)       # d2 up to the left end of Rz, and cs up to the tail
 MIRROR_Y = 3.14
 PAIR_Y = 29.9
 UNIT_Y = 57.6
@@ -129,12 +131,10 @@ def draw_ota1(d):
     last = pair[-2].drain[0] + 0.26
     bus(d, cell, *inn_y, 0.0, last)
     bus(d, cell, *inp_y, 0.0, last)
-    ports["inn"] = ("met2", 0.0, inn_y[0], 0.4, inn_y[1])
-    ports["inp"] = ("met2", 0.0, inp_y[0], 0.4, inp_y[1])
-    d1_y = (PAIR_Y + 3.0 - BUS, PAIR_Y + 3.0 + BUS)
-    d2_y = (PAIR_Y - 3.0 - BUS, PAIR_Y - 3.0 + BUS)
-    bus(d, cell, *d1_y, D1_X[0], last)
-    bus(d, cell, *d2_y, D2_X[0], last)
+    drain_a_y = (PAIR_Y + 3.0 - BUS, PAIR_Y + 3.0 + BUS)
+    drain_b_y = (PAIR_Y - 3.0 - BUS, PAIR_Y - 3.0 + BUS)
+    bus(d, cell, *drain_a_y, 0.0, last)
+    bus(d, cell, *drain_b_y, 0.0, last)
 
     # cs strap over the pair's upper ring side
     ring = (pair[0].ring_top[0], pair[0].ring_top[1], pair[-1].ring_top[2], pair[0].ring_top[3])
@@ -169,25 +169,20 @@ def draw_ota1(d):
     ports["vdd"] = ("met1", 0.0, round(ring[1] - 0.03, 3), width, top)
 
     # MIRROR LOAD
+    # The drains leave on their own buses, drain_a above the d2 bus and drain_b below it, and the
+    # output chopper closes the diode through d1.
     mirror = row(d, cell, mirror_cell, MIRROR_ORDER, LEFT, MIRROR_Y, MIRROR_PITCH)
     for device, kind in tied(mirror, MIRROR_ORDER):
         _, gy1, _, gy2 = device.gate_via(downwards=False)
-        if kind == "L":
-            x1, x2 = device.drain_via(MIRROR_Y + 1.0)
-            d.rect(cell, "met2", x1, MIRROR_Y + 0.8, x2, gy2)
-        else:
-            device.drain_via(MIRROR_Y)
+        device.drain_via(MIRROR_Y + (1.0 if kind == "L" else -1.0))
     gate_y = (round(gy1 - 0.04, 3), round(gy2 + 0.04, 3))
-    bus(d, cell, *gate_y, D1_X[0], mirror[-2].drain[0] + 0.26)
+    mirror_end = mirror[-2].drain[0] + 0.26
+    bus(d, cell, *gate_y, 0.0, mirror_end)
     mirror_d2_y = (MIRROR_Y - 0.3, MIRROR_Y + 0.3)
-
-    # d1 and d2 down the left side; d2 passes the left end of Rz
-    d.rect(cell, "met1", D1_X[0], gate_y[0], D1_X[1], d1_y[1])
-    d.cuts(cell, "via", D1_X[0], gate_y[0], D1_X[1], gate_y[1])
-    d.cuts(cell, "via", D1_X[0], d1_y[0], D1_X[1], d1_y[1])
-    d.rect(cell, "met1", D2_X[0], mirror_d2_y[0], D2_X[1], d2_y[1])
-    d.cuts(cell, "via", D2_X[0], mirror_d2_y[0], D2_X[1], mirror_d2_y[1])
-    d.cuts(cell, "via", D2_X[0], d2_y[0], D2_X[1], d2_y[1])
+    mirror_a_y = (MIRROR_Y + 0.7, MIRROR_Y + 1.3)
+    mirror_b_y = (MIRROR_Y - 1.3, MIRROR_Y - 0.7)
+    bus(d, cell, *mirror_a_y, 0.0, mirror_end)
+    bus(d, cell, *mirror_b_y, 0.0, mirror_end)
 
     # OUTPUT DEVICES
     # two rows of four, whose lower ring side lies under the vss strap and whose upper one
@@ -208,7 +203,7 @@ def draw_ota1(d):
     lower_gate = round(out_rows[0][1] - 0.04, 3)
     upper_gate = round(out_rows[1][2] + 0.04, 3)
     d.rect(cell, "met2", joint[0], lower_gate, joint[1], upper_gate)
-    bus(d, cell, *mirror_d2_y, D2_X[0], joint[1])
+    bus(d, cell, *mirror_d2_y, 0.0, joint[1])
 
     # vss strap over the lower ring sides
     low = out_rows[0][0]
@@ -242,6 +237,10 @@ def draw_ota1(d):
                  round(res_x - ends[0][1], 3), round(res_y + ends[0][2], 3))
     assert left_end[0] < D2_X[0] and left_end[2] > D2_X[1]
 
+    # d2 up from its bus to the left end of Rz
+    d.rect(cell, "met1", D2_X[0], mirror_d2_y[0], D2_X[1], left_end[3])
+    d.cuts(cell, "via", D2_X[0], mirror_d2_y[0], D2_X[1], mirror_d2_y[1])
+
     # CC
     # Top plate (mz) down to met2 below the bottom plate, bottom plate (out) to met2 at its right.
     # The met3 of the mz stack stays 1.5 um below the bottom plate, because Magic wants 1.34 um
@@ -266,4 +265,170 @@ def draw_ota1(d):
     d.cuts(cell, "via", out_x[0], cy - 0.5, out_x[1], cy + 0.5)
     ports["out"] = ("met2", round(width - 0.4, 3), cy - 0.5, width, cy + 0.5)
 
+    # CHOPPER
+    # The core moves right by the chopper column, and the buses that the switches join run on
+    # into it at their own heights.
+    cell.transform(db.Trans(um(CHOP_WIDTH), 0))
+    ports = {name: (metal, *offset(box, CHOP_WIDTH, 0)) for name, (metal, *box) in ports.items()}
+    levels = {"d1": gate_y, "d2": mirror_d2_y, "drain_a": mirror_a_y, "drain_b": mirror_b_y,
+              "gate_a": inn_y, "gate_b": inp_y, "pair_a": drain_a_y, "pair_b": drain_b_y}
+    draw_chopper(d, cell, ports, levels, vbp_y)
     return finish(d, cell, ports)
+
+
+# CHOPPER COLUMN
+# Two rows of nswitch cells left of the core, each cell between two nodes that it shares with its
+# neighbours. The output row runs d1 A d2 B d1 A d2 B d1 (A and B the branch drains), the input
+# row gate_a inn gate_b inp gate_a, so each input's two switches are mirror images about the
+# input's own node. The output row is flipped, its supply strap on top, so that every node drops
+# straight down to the core's mirror buses. ch and chb run on met3 above the output row and
+# below the input row, and gate_b reaches the bottom gate bus of the pair on met4.
+CHOP_PITCH = 3.6                # nswitch cell and a 1.2 um gap
+NODE_X0 = 1.8
+OUTPUT_NETS = ["d1", "drain_a", "d2", "drain_b"] * 2 + ["d1"]
+INPUT_NETS = ["gate_a", "inn", "gate_b", "inp", "gate_a"]
+OUTPUT_Y, INPUT_Y = 12.0, 42.4  # row origins
+DRAIN_A_X, DRAIN_B_X = 31.3, 31.9   # branch drains up to the pair's drain buses
+CHOP_WIDTH = 32.6
+PORT_Y = {"inn": 48.0, "inp": 46.0}
+CH_X, CHB_X = (0.15, 0.45), (0.75, 1.05)   # drops to the ports at the bottom edge
+VSS_X = (0.15, 0.45)
+LINE = {"out_ch": (13.75, 14.05), "out_chb": (14.45, 14.75), "in_chb": (39.0, 39.3), "in_ch": (39.7, 40.0)}
+
+
+def node_x(k):
+    return round(NODE_X0 + k * CHOP_PITCH, 3)
+
+
+def hline(d, cell, x1, x2, y1, y2, layer="met2"):
+    d.rect(cell, layer, min(x1, x2), y1, max(x1, x2), y2)
+
+
+def drop_via(d, cell, x, y):
+    """One via between met1 and met2 centred at (x, y)."""
+    d.cuts(cell, "via", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def switch_row(d, cell, y, nets, flipped, enables):
+    """nswitch cells between consecutive nodes, each turned so that its a side meets the input or
+    drain net. Returns the pin height and the x of each cell's en pin with its net."""
+    switch, pins = draw_nswitch(d)
+    drain_side = {"drain_a", "drain_b", "inn", "inp"}
+    pin_y = (pins["a"][2], pins["a"][4])
+    pin_y = (round(y - pin_y[1], 3), round(y - pin_y[0], 3)) if flipped else (round(y + pin_y[0], 3), round(y + pin_y[1], 3))
+    gates = []
+    for j in range(len(nets) - 1):
+        x = round(node_x(j) + CHOP_PITCH / 2, 3)
+        a_right = nets[j + 1] in drain_side
+        if flipped:
+            rotation, mirror = (180, False) if a_right else (0, True)
+        else:
+            rotation, mirror = (180, True) if a_right else (0, False)
+        d.place(cell, switch, x, y, rotation=rotation, mirror=mirror)
+        gates.append((x, enables[j % 2]))
+
+    # node pads between the cells' pins, with a via down to met1
+    for k in range(len(nets)):
+        x = node_x(k)
+        d.rect(cell, "met2", x - 0.6 if k else x - 0.25, pin_y[0], x + 0.6 if k < len(nets) - 1 else x + 0.25,
+               pin_y[1])
+        if nets[k] != "gate_b":
+            drop_via(d, cell, x, (pin_y[0] + pin_y[1]) / 2)
+    return round((pin_y[0] + pin_y[1]) / 2, 3), gates
+
+
+def draw_chopper(d, cell, ports, levels, vbp_y):
+    """The eight output and four input chopper switches left of the core, and their wiring."""
+    _, pins = draw_nswitch(d)
+    en_top = pins["en"][2]
+    core = CHOP_WIDTH
+    centre = {name: round((y1 + y2) / 2, 3) for name, (y1, y2) in levels.items()}
+
+    # OUTPUT ROW
+    out_y, out_gates = switch_row(d, cell, OUTPUT_Y, OUTPUT_NETS, True, ["chb", "ch"])
+    for k, net in enumerate(OUTPUT_NETS):
+        x = node_x(k)
+        d.rect(cell, "met1", x - 0.15, centre[net] - 0.13, x + 0.15, out_y + 0.13)
+        drop_via(d, cell, x, centre[net])
+    first = {net: node_x(OUTPUT_NETS.index(net)) for net in ("d1", "drain_a", "d2", "drain_b")}
+    for net, x in first.items():
+        hline(d, cell, x - 0.25, core, *levels[net])
+
+    # branch drains up to the pair's drain buses
+    for net, pair, x in (("drain_a", "pair_a", DRAIN_A_X), ("drain_b", "pair_b", DRAIN_B_X)):
+        d.rect(cell, "met1", x - 0.15, centre[net] - 0.13, x + 0.15, centre[pair] + 0.13)
+        drop_via(d, cell, x, centre[net])
+        drop_via(d, cell, x, centre[pair])
+        hline(d, cell, x - 0.25, core, *levels[pair])
+
+    # INPUT ROW
+    in_y, in_gates = switch_row(d, cell, INPUT_Y, INPUT_NETS, False, ["chb", "ch"])
+    for k, net in enumerate(INPUT_NETS):
+        x = node_x(k)
+        if net == "gate_a":
+            top = centre["gate_a"]
+        elif net in PORT_Y:
+            top = PORT_Y[net]
+        else:
+            continue
+        d.rect(cell, "met1", x - 0.15, in_y - 0.13, x + 0.15, top + 0.13)
+        drop_via(d, cell, x, top)
+    hline(d, cell, node_x(0) - 0.25, core, *levels["gate_a"])
+    for net in PORT_Y:
+        x = node_x(INPUT_NETS.index(net))
+        y1, y2 = round(PORT_Y[net] - 0.2, 3), round(PORT_Y[net] + 0.2, 3)
+        hline(d, cell, 0.0, x + 0.25, y1, y2)
+        ports[net] = ("met2", 0.0, y1, 0.4, y2)
+
+    # gate_b down on met4 to the pair's lower gate bus
+    x = node_x(INPUT_NETS.index("gate_b"))
+    top = (x - 0.3, in_y - 0.3, x + 0.3, in_y + 0.3)
+    bottom = (x - 0.3, centre["gate_b"] - 0.3, x + 0.3, centre["gate_b"] + 0.3)
+    d.stack(cell, "met2", "met4", *top)
+    d.stack(cell, "met2", "met4", *bottom)
+    d.rect(cell, "met4", x - 0.3, bottom[1], x + 0.3, top[3])
+    hline(d, cell, x - 0.3, core, *levels["gate_b"])
+
+    # CH AND CHB
+    # en pins reach their lines on met2, the lines meet on met3 verticals that cross no other line
+    lines = {}
+    for gates, side, reach in ((out_gates, "out", 1), (in_gates, "in", -1)):
+        for x, net in gates:
+            y1, y2 = LINE[f"{side}_{net}"]
+            edge = OUTPUT_Y + en_top * -1 if side == "out" else INPUT_Y + en_top
+            if side == "out":
+                d.rect(cell, "met2", x - 0.145, edge, x + 0.145, y2 + 0.1)
+            else:
+                d.rect(cell, "met2", x - 0.145, y1 - 0.1, x + 0.145, edge)
+            d.cuts(cell, "via2", x - 0.145, y1, x + 0.145, y2)
+            lines.setdefault(f"{side}_{net}", []).append(x)
+    ch_riser = max(lines["out_ch"])
+    chb_riser = min(lines["in_chb"])
+    spans = {"out_ch": (CH_X[0], ch_riser), "out_chb": (CHB_X[0], max(lines["out_chb"])),
+             "in_chb": (chb_riser, max(lines["in_chb"])), "in_ch": (min(lines["in_ch"]), ch_riser)}
+    for name, (x1, x2) in spans.items():
+        y1, y2 = LINE[name]
+        d.rect(cell, "met3", x1 - 0.15, y1, x2 + 0.15, y2)
+    d.rect(cell, "met3", ch_riser - 0.15, LINE["out_ch"][0], ch_riser + 0.15, LINE["in_ch"][1])
+    d.rect(cell, "met3", chb_riser - 0.15, LINE["out_chb"][0], chb_riser + 0.15, LINE["in_chb"][1])
+    for name, (x1, x2), line in (("ch", CH_X, "out_ch"), ("chb", CHB_X, "out_chb")):
+        y1, y2 = LINE[line]
+        d.rect(cell, "met2", x1, 0.0, x2, y2 + 0.1)
+        d.cuts(cell, "via2", x1, y1, x2, y2)
+        ports[name] = ("met2", x1, 0.0, x2, 0.4)
+
+    # SUPPLIES
+    # the switch rows' straps joined and taken down the left edge to the vss strap
+    strap = pins["vss"]
+    out_strap = (round(OUTPUT_Y - strap[4], 3), round(OUTPUT_Y - strap[2], 3))
+    in_strap = (round(INPUT_Y + strap[2], 3), round(INPUT_Y + strap[4], 3))
+    for y1, y2, count in ((*out_strap, len(OUTPUT_NETS) - 1), (*in_strap, len(INPUT_NETS) - 1)):
+        right = node_x(count) - CHOP_PITCH / 2 + 1.2
+        d.rect(cell, "met1", VSS_X[0], y1, right, y2)
+    d.rect(cell, "met1", VSS_X[0], 0.0, VSS_X[1], in_strap[1])
+    for name in ("vdd", "vss"):
+        metal, _, y1, x2, y2 = ports[name]
+        ports[name] = (metal, 0.0, y1, x2, y2)
+    hline(d, cell, 0.0, core, *vbp_y)
+    metal, _, y1, _, y2 = ports["vbp"]
+    ports["vbp"] = (metal, 0.0, y1, 0.4, y2)
