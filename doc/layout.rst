@@ -12,7 +12,7 @@ drawn too, in layout/bias.py, so that the benches of OTA1 run on extracted netli
 Floor plan
 ----------
 
-int1 is 330.7 x 162.4 um. The capacitor array takes the upper left, OTA1 the upper right, and one
+int1 is 363.3 x 164.0 um. The capacitor array takes the upper left, OTA1 the upper right, and one
 row of switch cells runs under both.
 
 - cap_int1 holds Cs1 (4 x 1 pF) and Cf1 (8 x 1 pF) as a 3 x 4 core, with the Cs1 row between the
@@ -37,7 +37,11 @@ The supplies enter the column from the row's rails. Each port of int1 is the lef
 labelled on met3. selnb has a port and no device, as in int1.sp.
 
 The upper channel puts the clock complements next to the row and vg1 between VREFN and the
-supplies, so that no clock track runs beside the virtual ground.
+supplies, so that no clock track runs beside the virtual ground. ch and chb, the chopper phases of
+OTA1, take the two tracks nearest the row. They leave OTA1 at its lower edge, right of the riser
+column, and drop straight down to their tracks, crossing vg1, y1 and the other tracks of the
+channel at right angles. The row leaves a hole under the drops as it does under the risers, so no
+clock wire runs beside vg1 or y1.
 
 Checks
 ------

@@ -123,13 +123,13 @@ OTA1 is chopped at fs/2, so that the offset and flicker noise of its pair and mi
 ch and chb come from clkgen (doc/clocking.rst). The state changes at the rise of phi1, holds in
 reset, in test mode and in the cycle after it, and while chop is low.
 
-On the schematic both states are the same circuit with the halves renamed, so every figure below
-is the same in both states to the digits shown. The extraction will break that symmetry. The
-benches ota1_ac and ota1_loop run both states and print each figure with a suffix _state0 or
+The benches ota1_ac and ota1_loop run both states and print each figure with a suffix _state0 or
 _state1, and the worse of the two under the row's own name. The characterisation decks
-(benches/char/) and the operating-point and noise benches hold the chopper in state 0.
+(benches/char/) and the operating-point and noise benches hold the chopper in state 0. On the
+schematic both states are the same circuit with the halves renamed and give the same figures. The
+extracted layout differs between them by up to 0.4 degrees and 0.7 % in the unity-gain frequency.
 
-.. list-table:: OTA1 with the chopper, schematic, both states alike (``signoff sim signoff/pamsd.toml ota1_ac ota1_loop --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2``)
+.. list-table:: OTA1 rows in both chopper states, OTA1 extracted (``signoff sim signoff/pamsd.toml ota1_ac ota1_loop --corner tt,ss_hot,ss_cold,ff_cold -j 2``), state 0 / state 1
    :header-rows: 1
 
    * - Corner
@@ -140,46 +140,50 @@ _state1, and the worse of the two under the row's own name. The characterisation
      - pm_follower_deg
      - zero_ratio
    * - tt
-     - 76.8
-     - 1.47
-     - 68.8
-     - 78.1
-     - 68.8
-     - 1.76
+     - 76.8 / 76.8
+     - 1.356 / 1.349
+     - 63.9 / 63.6
+     - 71.3 / 71.0
+     - 63.6 / 63.3
+     - 1.91 / 1.92
    * - ss_hot
-     - 64.3
-     - 0.91 (missed)
-     - 71.2
-     - 81.8
-     - 73.0
-     - 1.48
+     - 68.6 / 68.6
+     - 1.209 / 1.202
+     - 66.3 / 66.0
+     - 75.0 / 74.7
+     - 67.7 / 67.3
+     - 1.60 / 1.61
    * - ss_cold
-     - 78.5
-     - 1.37
-     - 77.4
-     - 84.1
-     - 75.7
-     - 1.39
+     - 78.5 / 78.5
+     - 1.272 / 1.265
+     - 72.4 / 72.0
+     - 77.2 / 76.8
+     - 70.2 / 69.8
+     - 1.51 / 1.52
    * - ff_cold
-     - 79.0
-     - 1.62
-     - 64.8
-     - 73.1
-     - 63.2
-     - 2.25
+     - 79.0 / 79.0
+     - 1.486 / 1.478
+     - 59.9 / 59.6
+     - 66.4 / 66.1
+     - 58.1 / 57.8
+     - 2.45 / 2.47
+   * - limit
+     - 60
+     - 1
+     - 55
+     - 45
+     - 45
+     - 1.2
 
-Every row holds in both states except the open-loop unity-gain frequency at ss_hot, which is
-0.91 MHz against the 1 MHz of the specification. The same bench with the unchopped OTA1 gave
-1.31 MHz and 79.5 dB at 0.8 V there, against 0.91 MHz and 66.0 dB with the chopper. The loop
-benches do not see the loss, since the phi2 crossover at ss_hot is 0.95 MHz with 71.2 degrees,
-and an OTA1 alone with ideal sources in a short deck at ss_hot gave the unchopped 79.5 dB, so the
-cause lies in the chopper's interplay with the phi2 load of ota1_ac and is not found yet (see
-doc/notes.rst). Cc, Rz and the switch sizes are unchanged.
-
-The chopper is not drawn yet. build/gds/ota1.gds and int1.gds are the unchopped layouts, whose
-ports no longer match circuits/ota1.sp and circuits/int1.sp, so the figures of OTA1 under Results
-below are those of the unchopped OTA1, and LVS of ota1 and int1 in signoff/int1.toml fails until
-layout/ota1.py and layout/int1.py draw the switches and route ch and chb.
+Every row holds in both states at every corner, state 1 being the worse by a little everywhere.
+Against the unchopped OTA1 extracted in the same benches (Results, below) the phi2 margin at
+ff_cold falls from 62.3 to 59.6 degrees and the follower margin from 59.9 to 57.8 degrees. The
+loaded second pole moves from 1.13 to 1.01 MHz there, since the switches' resistance and the
+branch drains' wiring lie in the mirror path. The zero ratio rises a little (1.51 against 1.48 at
+ss_cold), and the open-loop unity-gain frequency at ss_hot falls from 1.24 to 1.20 MHz. Cc, Rz and
+the switch sizes are unchanged, because every row keeps at least 4.6 degrees and 0.3 in the ratio.
+The crossing with slow transistors, hot, and low passives had 58.4 degrees in phi2 unchopped, and
+was not run again with the chopper.
 
 Flicker noise
 -------------
@@ -231,8 +235,9 @@ we kept 400 um. The noise is an estimate from .noise, since ngspice has no perio
 Layout
 ------
 
-layout/ota1.py draws OTA1 as one cell of 156.6 x 63.2 um. Every device is its own cell from the
-kit's generator, and the devices of a row share their guard rings. From the bottom up:
+layout/ota1.py draws OTA1 as one cell of 189.2 x 63.2 um, a chopper column of 32.6 um at the left
+and the core of 156.6 um beside it. Every device is its own cell from the kit's generator, and the
+devices of a row share their guard rings. The core, from the bottom up:
 
 - The vss strap, over the lower ring sides of the mirror row and of the output devices.
 - The mirror row, in the order dummy, xld0, xlo0, xlo1, xld1, dummy, so that both sides share one
@@ -243,10 +248,25 @@ kit's generator, and the devices of a row share their guard rings. From the bott
 - The 19 bias units under the vdd strap. The tail units are the 4th, 8th, 12th and 16th, which puts
   their centroid at the row centre, and a dummy ends the row on each side.
 
+The mirror's drains leave on two buses of their own, drain_a above the d2 bus and drain_b below it,
+and the pair's drain buses and both gate buses run left into the column at their own heights.
+
+The chopper column holds two rows of nswitch cells, each cell between two nodes that it shares with
+its neighbours:
+
+- The output row, eight cells over d1, drain_a, d2, drain_b, d1, drain_a, d2, drain_b, d1, is
+  flipped so that its supply strap lies on top and every node drops straight to its mirror bus.
+  Two met1 risers at the column's right edge take drain_a and drain_b up to the pair's drain buses.
+- The input row, four cells over gate_a, inn, gate_b, inp, gate_a. The two switches of each input
+  are mirror images about the input's own node, so their charge injection matches. gate_b reaches
+  the pair's lower gate bus on met4.
+- ch and chb run on met3 above the output row and below the input row, and join on two met3
+  risers that cross no other line. Both leave on met2 at the lower edge.
+
 Every source is tied to its guard ring in li. The pair's ring and n-well are cs, the bias units'
-are vdd, and the two wells are 1.5 um apart. Wiring runs on met1 and met2 only. met3 and met4 are
-used by Cc's plates and by the stack that takes mz from the top plate down to met2 below it, so the
-level above can run met3 across the rest of the cell.
+are vdd, and the two wells are 1.5 um apart. The core's wiring runs on met1 and met2 only. met3
+and met4 are used by Cc's plates, the stack that takes mz from the top plate down to met2 below it,
+and the chopper column, so the level above can run met3 across the rest of the core.
 
 .. list-table:: OTA1 ports
    :header-rows: 1
@@ -257,6 +277,9 @@ level above can run met3 across the rest of the cell.
    * - inp, inn, vbp
      - met2
      - left
+   * - ch, chb
+     - met2
+     - bottom, at the left end
    * - out
      - met2
      - right
@@ -267,9 +290,13 @@ level above can run met3 across the rest of the cell.
      - met1
      - bottom, full width
 
-The cell has zero DRC errors in the kit's KLayout deck and in Magic, and LVS matches 57 devices and
-6 ports (drc, lvs and pex checks of signoff/int1.toml, run on ota1 alone). Magic extracts 900 fF of
-wiring, where the schematic had 180 fF of estimated wire loads.
+The cell has zero DRC errors in the kit's KLayout deck and in Magic, and LVS matches its 69
+devices (25 after netgen merges the parallel ones) and 8 ports (drc, lvs and pex checks of
+``signoff run signoff/int1.toml -j 2``, SIGNOFF PASS). Magic extracts 999 fF of wiring. The
+unchopped OTA1 had 900 fF, with 166 fF on d1 and 150 fF on d2. The chopper puts most of that on
+the branch drains (144 fF on drain_a, 138 fF on drain_b) and leaves 76 fF on d1 and 56 fF on d2.
+The gates of the pair carry 46 fF each, inn and inp about 2 fF, ch 15 fF and chb 13 fF, of which
+4.5 fF is between the two.
 
 .. list-table:: Largest extracted capacitances of OTA1
    :header-rows: 1
@@ -280,7 +307,7 @@ wiring, where the schematic had 180 fF of estimated wire loads.
    * - cs to vss
      - 198
      - the pair's n-well
-   * - cs to d1, cs to d2
+   * - cs to drain_a, cs to drain_b
      - 91 each
      - drain strips of the pair beside its source strips, 8.7 fF a device
    * - mz to out
@@ -388,7 +415,8 @@ would enter the estimate too.
 Results
 -------
 
-Every figure below is from the netlist that Magic extracts from the drawn OTA1, with the other
+The runs of this section were made on OTA1 before it was chopped, and they stay as the reference
+for the chopper's cost above. Every figure below is from the netlist that Magic extracts from the drawn OTA1, with the other
 cells of the benches from their schematics. The configuration includes signoff/pamsd.toml and adds
 
 .. code-block:: toml
