@@ -60,7 +60,9 @@ Extracted capacitance
 ---------------------
 
 The table sums every capacitance that Magic extracts on a net of int1, coupling included, from
-the netlist that ``signoff sim signoff/pamsd.toml modulator --corner tt`` simulates.
+the pex netlist of ``signoff run signoff/int1.toml -j 2`` with the chopper drawn. OTA1's nets
+inside int1 are its own (the pair's gates are gate_a and gate_b), so vg1 and inp1 end at the
+chopper's switches.
 
 .. list-table:: Extracted capacitance on the main nets of int1
    :header-rows: 1
@@ -69,23 +71,30 @@ the netlist that ``signoff sim signoff/pamsd.toml modulator --corner tt`` simula
      - fF
      - Largest part
    * - vg1
-     - 94
+     - 57
      - tracks and risers
    * - cf1_l
-     - 444
+     - 445
      - 367 to y1, the Cf1 top plates over their bottom plates
    * - cs1_r
-     - 245
+     - 246
      - 184 to cs1_l, the Cs1 top plates over their bottom plates
    * - cs1_l
-     - 294
+     - 297
      - 184 to cs1_r, then 71 to vss
    * - y1
-     - 697
+     - 700
      - 367 to cf1_l, then 174 to vss
    * - inp1
-     - 54
-     - tracks and the three input gates
+     - 22
+     - tracks and the switches of testsw and of the chopper
+   * - ch, chb
+     - 46, 44
+     - 22 to each other, then 17 and 11 to vss
+
+ch and chb couple 0.29 fF each to vg1 and 0.13 fF each to y1, where their drops cross those tracks.
+The two phases move in opposite directions, so their kicks on vg1 cancel to the mismatch of the two
+crossings.
 
 Magic reports the overlap of each unit's met4 top plate on its met3 bottom plate as wiring beside
 the MIM device, 46 fF a unit. Cs1 and Cf1 gain the same fraction, so their ratio holds at 0.500.
