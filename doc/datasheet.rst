@@ -44,6 +44,9 @@ Pins
    * - test
      - digital in
      - test mode, taken at the clk fall
+   * - chop
+     - digital in
+     - chopped conversion (high, the normal mode) or unchopped (low), taken at the clk fall
    * - bs
      - digital out
      - bitstream, valid from the latch decision after each clk rise until the next

@@ -19,6 +19,7 @@ tester.
                         +-[OTA1]-+--- y1                          +-[OTA2]-+--- y2 --[StrongARM + SR]--- bs
               VREFN ----+                               VREFN ----+
  clk --[clkgen]-- phi1, phi1e, phi2, phi2e, complements, rst, tm     dacsel: phi2 AND bs, phi2 AND NOT bs
+ chop --[clkgen]-- ch, chb: OTA1's pair and mirror swapped at every phi1 while the loop runs
  test --[testsw]-- OTA1 follows vin onto aout through 20 kOhm
  In int1, VREFN reaches Cs1 through 20 kOhm, which keeps the virtual ground above -0.2 V at -6 dBFS.
  In reset, and for one cycle after test, each OTA follows VCM with its Cf plate parked on VREFN.
@@ -48,7 +49,9 @@ The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and testsw, and the bi
 simulated as Magic extracts them, with capacitance only, and the other blocks on their schematics
 with junction areas and estimated wire loads. The model takes its parameters from block runs at the
 same corner, of the same netlists (doc/model.rst). The View column
-says which form the row's own block takes. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
+says which form the row's own block takes. The table predates the chopper of OTA1, the chopped
+mode being the normal mode now, and doc/ota1.rst gives the OTA1 rows of the chopped OTA1 in both
+chopper states. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
 passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
 
 | Row | Limit | Worst | Where | View |
