@@ -10,13 +10,16 @@ from measure import MeasureError, bench, spice, wiring  # noqa: E402
 
 DECK = ROOT / "benches" / "ota1_loop.sp"
 SCHEMATIC = ROOT / "circuits" / "int1.sp"
-FIGURES = ["vg_phi2_v", "y1_phi2_v", "vg_hold_v", "y1_hold_v", "y1_follower_v_300", "y1_follower_v_700",
-           "y1_reset_v", "pm_deg", "pm_d0_deg", "pm_d1_deg", "pm_hold_deg", "pm_follower_deg", "pm_reset_deg",
-           "ugf_phi2_mhz", "ugf_hold_mhz", "ugf_follower_mhz", "ugf_reset_mhz", "gm1_us", "gm2_us", "p2_mhz",
-           "cc_pf", "rz_kohm", "rz_cc_error", "zero_mhz", "zero_ratio"]
+PER_STATE = ["vg_phi2_v", "y1_phi2_v", "vg_hold_v", "y1_hold_v", "y1_follower_v_300", "y1_follower_v_700",
+             "y1_reset_v", "pm_deg", "pm_d0_deg", "pm_d1_deg", "pm_hold_deg", "pm_follower_deg", "pm_reset_deg",
+             "ugf_phi2_mhz", "ugf_hold_mhz", "ugf_follower_mhz", "ugf_reset_mhz", "gm1_us", "gm2_us", "p2_mhz",
+             "cc_pf", "rz_kohm", "rz_cc_error", "zero_mhz", "zero_ratio"]
+WORST = ["pm_deg", "pm_hold_deg", "pm_follower_deg", "zero_ratio"]
+FIGURES = WORST + [f"{name}_state{state}" for state in (0, 1) for name in PER_STATE]
 WIRED_NETS = ["vg1", "y1", "inp1", "cf1_l", "cs1_l", "cs1_r"]
 DECIMALS = {**{name: 3 for name in FIGURES if name.startswith(("pm_", "ugf_", "gm", "p2_", "cc_", "rz_k", "zero_m"))},
-            "zero_ratio": 4, **{f"wire_{net}_ff": 2 for net in WIRED_NETS}, "wire_excess_ff": 2}
+            **{name: 4 for name in FIGURES if name.startswith("zero_ratio")},
+            **{f"wire_{net}_ff": 2 for net in WIRED_NETS}, "wire_excess_ff": 2}
 
 
 def measure(corner):

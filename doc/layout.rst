@@ -12,7 +12,7 @@ drawn too, in layout/bias.py, so that the benches of OTA1 run on extracted netli
 Floor plan
 ----------
 
-int1 is 330.7 x 162.4 um. The capacitor array takes the upper left, OTA1 the upper right, and one
+int1 is 363.3 x 164.0 um. The capacitor array takes the upper left, OTA1 the upper right, and one
 row of switch cells runs under both.
 
 - cap_int1 holds Cs1 (4 x 1 pF) and Cf1 (8 x 1 pF) as a 3 x 4 core, with the Cs1 row between the
@@ -37,7 +37,11 @@ The supplies enter the column from the row's rails. Each port of int1 is the lef
 labelled on met3. selnb has a port and no device, as in int1.sp.
 
 The upper channel puts the clock complements next to the row and vg1 between VREFN and the
-supplies, so that no clock track runs beside the virtual ground.
+supplies, so that no clock track runs beside the virtual ground. ch and chb, the chopper phases of
+OTA1, take the two tracks nearest the row. They leave OTA1 at its lower edge, right of the riser
+column, and drop straight down to their tracks, crossing vg1, y1 and the other tracks of the
+channel at right angles. The row leaves a hole under the drops as it does under the risers, so no
+clock wire runs beside vg1 or y1.
 
 Checks
 ------
@@ -56,7 +60,9 @@ Extracted capacitance
 ---------------------
 
 The table sums every capacitance that Magic extracts on a net of int1, coupling included, from
-the netlist that ``signoff sim signoff/pamsd.toml modulator --corner tt`` simulates.
+the pex netlist of ``signoff run signoff/int1.toml -j 2`` with the chopper drawn. OTA1's nets
+inside int1 are its own (the pair's gates are gate_a and gate_b), so vg1 and inp1 end at the
+chopper's switches.
 
 .. list-table:: Extracted capacitance on the main nets of int1
    :header-rows: 1
@@ -65,23 +71,30 @@ the netlist that ``signoff sim signoff/pamsd.toml modulator --corner tt`` simula
      - fF
      - Largest part
    * - vg1
-     - 94
-     - 50 of top-cell tracks and risers, the rest in OTA1 and the switches (doc/ota1.rst)
+     - 57
+     - tracks and risers
    * - cf1_l
-     - 444
+     - 445
      - 367 to y1, the Cf1 top plates over their bottom plates
    * - cs1_r
-     - 245
+     - 246
      - 184 to cs1_l, the Cs1 top plates over their bottom plates
    * - cs1_l
-     - 294
+     - 297
      - 184 to cs1_r, then 71 to vss
    * - y1
-     - 697
+     - 700
      - 367 to cf1_l, then 174 to vss
    * - inp1
-     - 54
-     - tracks and the three input gates
+     - 22
+     - tracks and the switches of testsw and of the chopper
+   * - ch, chb
+     - 46, 44
+     - 22 to each other, then 17 and 11 to vss
+
+ch and chb couple 0.29 fF each to vg1 and 0.13 fF each to y1, where their drops cross those tracks.
+The two phases move in opposite directions, so their kicks on vg1 cancel to the mismatch of the two
+crossings.
 
 Magic reports the overlap of each unit's met4 top plate on its met3 bottom plate as wiring beside
 the MIM device, 46 fF a unit. Cs1 and Cf1 gain the same fraction, so their ratio holds at 0.500.
