@@ -5,6 +5,9 @@ test-mode follower offset at 0.6 V
 
 .include $ROOT/benches/sources.inc
 
+* CHOPPED MODE
+.param chop = 1
+
 * INPUT
 vvin vin_src 0 {vcm}
 rvin vin_src vin 100

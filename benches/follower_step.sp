@@ -5,6 +5,9 @@ test-mode follower step at the pad, clock running
 
 .include $ROOT/benches/sources.inc
 
+* CHOPPED MODE
+.param chop = 1
+
 * INPUT, 0.3 to 0.7 V and back with 100 ns edges
 vvin vin_src 0 pwl(0 0.3 40u 0.3 40.1u 0.7 80u 0.7 80.1u 0.3 120u 0.3)
 rvin vin_src vin 100

@@ -19,7 +19,7 @@ DECIMALS = {"sndr_db": 2, "model_sndr_db": 2, "sndr_gap_db": 2, "sinc3_diff_max_
 def measure(corner):
     # TRANSISTORS
     # The record is kept in the run folder, with a table of its cycles, for a look at any event.
-    deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS)
+    deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS, {"chop": corner.chop})
     spice.run(deck, corner.folder, "long_record", needed=[])
     time, columns = read_record(corner.folder / "long_record.dat", longrecord.COLUMNS)
     bits, figures, table = longrecord.measure_record(time, columns)
@@ -30,7 +30,7 @@ def measure(corner):
     params = corner.model_params()
     params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
     params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
-                                                 XIN_POINTS))
+                                                 XIN_POINTS, chop=corner.chop))
     model_bits = model.run({**params, "noise": 0}, corner.folder / "model", longrecord.CYCLES,
                            amplitude=AMPLITUDE, frequency=FREQUENCY)
     return {**longrecord.compare(bits, model_bits), **figures}

@@ -33,7 +33,7 @@ def block_params(corner):
     params.update({"cs1": 4.0e-12, "cf1": 8.0e-12})
     params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
     params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
-                                                 XIN_POINTS))
+                                                 XIN_POINTS, chop=corner.chop))
     return params
 
 
@@ -50,7 +50,7 @@ def measure(corner):
     boltzmann = 1.380649e-23
     ktc1 = math.sqrt(2 * boltzmann * (corner.temp + 273.15) / params["cs1"] / OSR)
     print("# noise figures are estimates from .noise, since ngspice has no periodic noise analysis")
-    return {"sndr_db": sndr,
+    return {"sndr_db": sndr, "chop": corner.chop,
             "ota1_inband_uv": 1e6 * math.hypot(thermal, flicker),
             "ota1_thermal_uv": 1e6 * thermal, "ota1_flicker_uv": 1e6 * flicker, "ktc1_uv": 1e6 * ktc1}
 

@@ -17,7 +17,7 @@ def measure(corner):
         raise modulator.MeasureError("SIGNOFF_XIN not set, the bench runs at a row's xin")
 
     # TRANSISTORS
-    deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS)
+    deck = spice.compose(DECK, corner.header, corner.netlist, bench.CELLS, {"chop": corner.chop})
     spice.run(deck, corner.folder, "modulator", needed=[])
     figures = modulator.measure(*read_record(corner.folder / "modulator.dat", modulator.COLUMNS))
 
@@ -25,7 +25,7 @@ def measure(corner):
     params = corner.model_params()
     params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))
     params.update(characterise.characterise_int1(corner.header, corner.netlist, corner.folder / "int1",
-                                                 [corner.xin]))
+                                                 [corner.xin], chop=corner.chop))
 
     # MODEL FROM RESET AT THE SAME INPUT
     # Transistors are silent in a transient, so the model runs without noise.
@@ -34,7 +34,7 @@ def measure(corner):
 
     return {"error_pct": figures.pop("error_pct"), "power_uw": figures.pop("power_uw"),
             "delta_pct": modulator.agreement_pct(model_estimate, figures["estimate"]),
-            "model_estimate": model_estimate, "model_ones": int(bits.sum()), **figures}
+            "model_estimate": model_estimate, "model_ones": int(bits.sum()), "chop": corner.chop, **figures}
 
 
 if __name__ == "__main__":

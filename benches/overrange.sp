@@ -3,6 +3,9 @@ modulator recovering from an input beyond full scale
 .include $ROOT/circuits/int2.sp
 .include $ROOT/circuits/pamsd.sp
 .include $ROOT/benches/sources.inc
+
+* CHOPPED MODE
+.param chop = 1
 .param xin_high = 0.9
 .param xin_after = 0.5
 

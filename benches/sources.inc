@@ -17,6 +17,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk + 5n} {vdd})
 rrst rst_src rst_n 50
 
-* CHOPPED MODE, THE NORMAL MODE
-vchop chop_src 0 {vdd}
+* MODE
+* chop = 1 runs the chopped mode, the normal one, and chop = 0 the unchopped mode.
+vchop chop_src 0 {chop*vdd}
 rchop chop_src chop 50

@@ -3,6 +3,9 @@ modulator leaving test mode, 32 + 128 cycles after test falls at a DC input
 .include $ROOT/circuits/int2.sp
 .include $ROOT/circuits/pamsd.sp
 .include $ROOT/benches/sources.inc
+
+* CHOPPED MODE
+.param chop = 1
 .param xin_fs = {xin}
 .param vin_dc = {vcm + 0.4*xin_fs}
 

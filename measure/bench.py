@@ -36,8 +36,15 @@ class Corner:
         except ValueError as error:
             raise MeasureError(f"a SIGNOFF_ variable is not a number ({error})") from None
 
+        # MODE
+        # Runs are chopped, the normal mode, unless a row sets chop = 0.
+        chop = environment.get("SIGNOFF_CHOP", "1")
+        if chop not in ("0", "1", "0.0", "1.0"):
+            raise MeasureError(f"SIGNOFF_CHOP is {chop}, 0 or 1 expected")
+        self.chop = int(float(chop))
+
     def model_params(self):
-        return {"vcm": self.vcm, "vrefp": self.vrefp, "vrefn": self.vrefn, "temp_c": self.temp}
+        return {"vcm": self.vcm, "vrefp": self.vrefp, "vrefn": self.vrefn, "temp_c": self.temp, "chop": self.chop}
 
 
 def main(measure, decimals):

@@ -137,13 +137,13 @@ def characterise_otas(header, netlist, folder):
 
 
 # FIRST INTEGRATOR
-def characterise_int1(header, netlist, folder, xins):
+def characterise_int1(header, netlist, folder, xins, chop=1):
     """The first integrator's transfer error for d = 0 and 1 against x, the output levels at
     release and the settling time, from the int1_transfer deck at each input of xins."""
     needed = ["other_error_d0_mv", "other_error_d1_mv", "y1_reset_v", "y2_reset_v", "phi2e_width_us"]
     runs = []
     for index, xin in enumerate(xins):
-        deck = spice.compose(INT1_DECK, header, netlist, bench.CELLS, {"xin": xin})
+        deck = spice.compose(INT1_DECK, header, netlist, bench.CELLS, {"xin": xin, "chop": chop})
         runs.append(spice.run(deck, Path(folder) / f"x{index}", "int1_transfer", needed))
     params = {}
     for d in (0, 1):
