@@ -234,73 +234,124 @@ in state 0 and the first toggle comes at the second phi1. The storage node of ea
 each output rises only after the other has fallen.
 
 clkgen_timing drives chop high through 50 Ohm from the start and low from 50.25 cycles. rst_n
-rises again at 16.25 cycles after the asynchronous clear, and the run lasts 54 cycles. The figures
-below are from ``signoff sim signoff/pamsd.toml clkgen_timing --corner CORNER`` on the schematic.
+rises again at 16.25 cycles after the asynchronous clear, and the run lasts 54 cycles. An edge of ch
+is a crossing of vdd/2. The window of the test-mode figures opens 50 ns after the clk fall that
+takes test (8.5 cycles), once the clear has brought ch down from the state 1 in which test mode
+finds it, and closes at the end of the reset cycle after test (12.5 cycles).
+
+Four rows of signoff/pamsd.toml hold the chopper phase at every corner. The counts are exact,
+because a lost or extra toggle leaves OTA1's offset unchopped for a cycle. The held level is
+bounded at 10 % of the lowest supply, the logic low of the bench's edge times.
+
+.. list-table:: Chopper-phase rows (bench clkgen_timing)
+   :header-rows: 1
+   :widths: 22 48 16
+
+   * - Row
+     - Figure
+     - Bound
+   * - chop_edges_running
+     - ch_edges_32, edges of ch from 17.5 to 49.5 cycles, one at each phi1 rise
+     - exactly 32
+   * - chop_edges_test
+     - ch_edges_test, edges of ch in test mode and the reset cycle after it
+     - none
+   * - chop_edges_off
+     - ch_edges_chop_low, edges of ch from 50.6 cycles, with chop sampled low
+     - none
+   * - chop_held
+     - ch_held_max_mv, highest ch in the first reset, test mode, the cycle after it, the
+       asynchronous clear and with chop low
+     - at most 170 mV
+
+A held ch of some 20 uV is about 1e-4 of its bound, which signoff takes for a figure printed in the
+wrong unit, so the clkgen_timing entry lists ch_held_max_mv under as_printed.
+
+The first four columns below are from ``signoff sim signoff/pamsd.toml clkgen_timing --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``, which met the four rows at every corner. ff_hot_lowv (ff, 1.7 V,
+70 C, low passives) is from ``make clkgen-corners``, which runs the same bench from
+crossings/crossings.toml at the five corners and gave the same figures at the other four. All are
+on the schematic.
 
 .. list-table:: clkgen_timing, chopper phase, schematic
    :header-rows: 1
-   :widths: 40 12 12 12 12
+   :widths: 40 12 12 12 12 12
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot_lowv
    * - edges of ch in 32 running cycles (ch_edges_32)
      - 32
      - 32
      - 32
      - 32
-   * - edges of ch in test mode and the cycle after it
+     - 32
+   * - edges of ch in test mode and the cycle after it (ch_edges_test)
      - 0
      - 0
      - 0
      - 0
-   * - edges of ch while chop is low
+     - 0
+   * - edges of ch while chop is low (ch_edges_chop_low)
      - 0
      - 0
      - 0
      - 0
-   * - highest ch in reset, test mode, the cycle after it, the clear and with chop low (mV)
+     - 0
+   * - highest ch while held (ch_held_max_mv)
      - 0.020
      - 0.020
-     - 0.018
-     - 0.021
+     - 0.020
+     - 0.023
+     - 0.048
    * - lowest chb while chop is low (mV)
      - 1800
      - 1700
      - 1700
      - 1900
+     - 1700
    * - first ch rise after the first clk rise of a release, both releases (cycles)
      - 1.008
      - 1.011
      - 1.011
      - 1.006
+     - 1.008
    * - ch rise after the phi1 rise, first and second release (ns)
-     - 1.28, 1.29
+     - 1.29, 1.28
      - 1.91, 1.91
      - 1.97, 1.96
-     - 0.90, 0.91
+     - 0.91, 0.91
+     - 1.07, 1.07
    * - chb rise after the phi1 rise (ns)
      - 1.58
      - 2.30
-     - 2.40
-     - 1.14
+     - 2.39
+     - 1.13
+     - 1.34
    * - lower of the two gaps between one output falling and the other rising (ns)
      - 0.40
      - 0.54
-     - 0.60
+     - 0.59
      - 0.31
+     - 0.34
    * - supply current, four running cycles (uA)
      - 0.280
      - 0.262
      - 0.250
-     - 0.313
+     - 0.312
+     - 0.455
    * - power, loads included (uW)
-     - 0.504
-     - 0.445
-     - 0.425
+     - 0.505
+     - 0.446
+     - 0.424
      - 0.594
+     - 0.773
+
+The held level is highest at ff_hot_lowv, 48 uV. The figures replace an earlier run of this table
+and differ from it by at most 0.01 ns, 0.002 mV and 0.001 uA or uW.
 
 The table under Results keeps the runs without the chopper. Against the same bench and corner
 without it (tt, run once outside signoff on the earlier clkgen), the chopper phase and its 30 fF
@@ -579,11 +630,13 @@ Simulation notes
 Make targets
 ------------
 
-``make clkgen-corners``, ``make comparator-corners``, ``make comparator-levels`` and
-``make dacsel-corners`` run the benches with ``signoff sim signoff/pamsd.toml`` at tt, ss_hot,
-ss_cold and ff_cold (``CLOCKING_CORNERS`` sets the list). Each writes build/clocking/BENCH.txt and
-the table BENCH.rst, lists a corner that failed below the table, and then fails. They are not part
-of CI. The tables above come from these benches, run with ``signoff sim`` at each corner.
+``make comparator-corners``, ``make comparator-levels`` and ``make dacsel-corners`` run the
+benches with ``signoff sim signoff/pamsd.toml`` at tt, ss_hot, ss_cold and ff_cold
+(``CLOCKING_CORNERS`` sets the list). ``make clkgen-corners`` runs clkgen_timing from
+crossings/crossings.toml at the same corners and at ff_hot_lowv (``CLKGEN_CORNERS``). Each writes
+build/clocking/BENCH.txt and the table BENCH.rst, lists a corner that failed below the table, and
+then fails. A corner fails when the run fails or misses a row. They are not part of CI. The tables
+above come from these benches, run with ``signoff sim`` at each corner.
 
 Not run
 -------
@@ -591,6 +644,6 @@ Not run
 - Mismatch samples. The comparator offset is therefore not known, and the 10 uV decisions hold for
   nominal devices only.
 - Extracted netlists. Every figure here is from the schematic with the design loads above.
-- The fast and hot crossing at 1.7 V.
+- The fast and hot crossing at 1.7 V, except for clkgen_timing.
 - Kickback into a real y2. The bench drives both comparator inputs through equal 1 kOhm sources,
   while in the modulator inp is the OTA2 output and inn the vcm pin.
