@@ -120,7 +120,8 @@ the reason for none, and the test or run that covers it.
      - medium
      - The modulator bench runs with fixed-seed mismatch.
      - Row dc_mismatch (three seeded samples at ss_cold, xin = 0.5) in CI, and
-       ``make modulator-mismatch`` at ss_cold, ss_hot and ff_cold.
+       ``make modulator-mismatch``, first at ss_cold, ss_hot and ff_cold, now at ss_cold with six
+       samples in each chopper mode (doc/review_runs.rst).
    * - F1
      - At ff_cold, xin = +0.5, the second virtual ground fell to -0.22 V in steady state each time
        the left plate of Cs2 dropped from y1 (up to 1.45 V) to VREFN. OTA2 lifts y2 with only its

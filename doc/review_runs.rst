@@ -108,12 +108,12 @@ the model is to take from OTA1's gain.
 Whole modulator with mismatch (S4)
 ----------------------------------
 
-``make modulator-mismatch`` runs the modulator bench at ss_cold, ss_hot and ff_cold, at
-xin = -0.5 and +0.5, with three fixed-seed mismatch samples each (18 runs), and keeps the figures in
-build/modulator-mismatch.csv. Every sample stays within 1 %FS. CI runs three of these samples at
+The table below came from the first form of ``make modulator-mismatch``, which ran the modulator
+bench at ss_cold, ss_hot and ff_cold, at xin = -0.5 and +0.5, with three fixed-seed mismatch samples
+each (18 runs), before OTA1 was chopped. Every sample stayed within 1 %FS. CI runs three samples at
 ss_cold and xin = +0.5 as row dc_mismatch.
 
-.. list-table:: Sinc2 average error, %FS, three mismatch samples (``make modulator-mismatch``)
+.. list-table:: Sinc2 average error, %FS, three mismatch samples (first form of ``make modulator-mismatch``)
    :header-rows: 1
 
    * - Corner
@@ -132,6 +132,18 @@ ss_cold and xin = +0.5 as row dc_mismatch.
 The estimate moves in steps of 2/4096 of full scale (0.049 %FS), one unit of the sinc2 weights,
 so these errors are zero to five such steps. Power was 19.9 to 22.5 uW over the nominal runs of the
 same target and 19.0 to 22.0 uW over the samples.
+
+The target now holds to the point of row dc_mismatch, where the headroom is lowest, and compares
+the two modes there. It runs ss_cold at xin = 0.5 with six samples chopped (chop = 1) and six
+unchopped (chop = 0), on the same seeds, through
+``signoff sim signoff/pamsd.toml modulator --corner ss_cold --samples 6 --at xin=0.5 --at chop=1,0``.
+Each mode adds one nominal run for the other rows on the bench, so there are 14 runs.
+scripts/mismatch_table.py then reads row dc_mismatch from values.csv and writes the two modes side
+by side, one line a sample, with the mean and the worst of each, to build/modulator-mismatch.rst.
+It fails on a missing or garbled file, a sample without chop, or a mode short of samples.
+
+The new form has not been run yet. Its table step was run on the hand-made
+tests/cases/mismatch_values.csv, which tests/test_mismatch_table.py also checks.
 
 Corner crossings
 ----------------

@@ -1,14 +1,18 @@
-# Whole modulator with fixed-seed mismatch at the supply and temperature extremes
-MISMATCH_SAMPLES ?= 3
-MISMATCH_CORNERS ?= ss_cold,ss_hot,ff_cold
+# Whole modulator with fixed-seed mismatch at ss_cold and xin = 0.5, the point of row dc_mismatch,
+# chopped and unchopped. Both modes run with the same seeds, sample by sample, and each mode adds
+# one nominal run for the other modulator rows, so the default is 14 runs.
+MISMATCH_SAMPLES ?= 6
+MISMATCH_CORNERS ?= ss_cold
 MISMATCH_LOG := build/modulator-mismatch.log
 
 .PHONY: modulator-mismatch int1-transfer
 modulator-mismatch:
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/pamsd.toml modulator --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
-		--at xin=-0.5,0.5 | tee $(MISMATCH_LOG)
+		--at xin=0.5 --at chop=1,0 -j $(SIM_JOBS) | tee $(MISMATCH_LOG)
 	@cp build/signoff/pamsd.sim.modulator/spec/values.csv build/modulator-mismatch.csv
+	$(PYTHON) scripts/mismatch_table.py --samples $(MISMATCH_SAMPLES) build/modulator-mismatch.csv \
+		| tee build/modulator-mismatch.rst
 
 # First integrator charge transfer against the input, d forced to 0 and to 1, at the four
 # sign-off corners and at the fast, hot, low-supply crossing
@@ -34,7 +38,7 @@ SIM_VIEW ?=
 EXIT_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 OVERRANGE_CORNERS ?= ss_cold,ff_cold
 
-.PHONY: test-exit overrange
+.PHONY: test-exit overrange modulator-unchopped
 test-exit:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/pamsd.toml test_exit --corner $(EXIT_CORNERS) --at xin=0.5 -j $(SIM_JOBS) \
@@ -44,6 +48,14 @@ overrange:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/pamsd.toml overrange --corner $(OVERRANGE_CORNERS) -j $(SIM_JOBS) \
 		$(SIM_VIEW) --out $(RUNS)/overrange | tee $(RUNS)/overrange.log
+
+# UNCHOPPED MODE
+# chop low holds OTA1's chopper in state 0. --samples 0 leaves out the mismatch row, which would
+# otherwise run its samples at tt too.
+modulator-unchopped:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim signoff/pamsd.toml modulator --corner tt --at xin=0 --at chop=0 --samples 0 \
+		$(SIM_VIEW) --out $(RUNS)/modulator-unchopped | tee $(RUNS)/modulator-unchopped.log
 
 # LONG RECORDS
 # 4,360 cycles from reset with a -6 dBFS 250 Hz sine at each corner, and the model on the same
