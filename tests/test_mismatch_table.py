@@ -12,9 +12,10 @@ def run(path, *options):
     return subprocess.run([sys.executable, str(SCRIPT), *options, str(path)], capture_output=True, text=True)
 
 
-def samples(values, chop, sample_from=1, row="dc_mismatch", where="ss_cold xin=0.5"):
-    return "".join(f"{row},{where} chop={chop} sample {sample},{value},%FS,layout\n"
-                   for sample, value in enumerate(values, start=sample_from))
+def samples(values, chop, corner="ss_cold", settings="xin=0.5"):
+    # signoff sorts the settings by name, so chop comes before xin
+    return "".join(f"dc_mismatch,{corner} chop={chop} {settings} sample {sample},{value},%FS,layout\n"
+                   for sample, value in enumerate(values, start=1))
 
 
 def lines_of(stdout):
@@ -55,8 +56,8 @@ def test_worst_is_the_largest_magnitude_in_either_order(tmp_path):
 def test_each_condition_has_its_own_table(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + samples([0.1, 0.2], "1.0") + samples([0.3, 0.4], "0.0")
-                    + samples([-0.1, -0.2], "1.0", where="ff_cold xin=-0.5")
-                    + samples([-0.3, -0.4], "0.0", where="ff_cold xin=-0.5"))
+                    + samples([-0.1, -0.2], "1.0", corner="ff_cold", settings="xin=-0.5")
+                    + samples([-0.3, -0.4], "0.0", corner="ff_cold", settings="xin=-0.5"))
     result = run(path)
     assert result.returncode == 0, result.stderr
     assert "dc_mismatch, ss_cold xin=0.5, %FS" in result.stdout
@@ -84,7 +85,7 @@ def test_garbled_value_fails(tmp_path):
 def test_garbled_where_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + samples([0.1, 0.2], "1.0") + samples([0.3, 0.4], "0.0")
-                    + "dc_mismatch,ss_cold xin=0.5 chop=0.0 sample three,0.1,%FS,layout\n")
+                    + "dc_mismatch,ss_cold chop=0.0 xin=0.5 sample three,0.1,%FS,layout\n")
     assert_fails(run(path), "cannot read where")
 
 
@@ -114,7 +115,7 @@ def test_short_run_fails(tmp_path):
 
 def test_run_without_samples_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "dc_corners,ss_cold xin=0.5 chop=1.0,0.0488,%FS,layout\n")
+    path.write_text(HEADER + "dc_corners,ss_cold chop=1.0 xin=0.5,0.0488,%FS,layout\n")
     assert_fails(run(path), "no mismatch sample")
 
 
