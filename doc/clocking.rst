@@ -353,6 +353,13 @@ on the schematic.
 The held level is highest at ff_hot_lowv, 48 uV. The figures replace an earlier run of this table
 and differ from it by at most 0.01 ns, 0.002 mV and 0.001 uA or uW.
 
+The planted fault tests/faults/clkgen_chop_clear_run.patch takes run, the sampled rst_n, into
+chop_clear in place of enable. Test mode then keeps the state 1 in which it finds the chopper, and
+ch stays at vdd through test mode and the cycle after it. Row chop_held catches it at every corner
+(1800, 1700, 1700 and 1900 mV at tt, ss_hot, ss_cold and ff_cold, ``signoff sim
+signoff/pamsd.toml clkgen_timing`` on a patched copy). The three edge counts still hold, because
+every phase that clocks the toggle is held in test mode, so only the held level shows this fault.
+
 The table under Results keeps the runs without the chopper. Against the same bench and corner
 without it (tt, run once outside signoff on the earlier clkgen), the chopper phase and its 30 fF
 loads raise the power from 0.442 to 0.504 uW, and the third flip-flop on the clear and the

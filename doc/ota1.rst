@@ -185,6 +185,12 @@ the switch sizes are unchanged, because every row keeps at least 4.6 degrees and
 The crossing with slow transistors, hot, and low passives had 58.4 degrees in phi2 unchopped, and
 was not run again with the chopper.
 
+With the output chopper on the wrong phase (ch and chb swapped on its eight switches in the
+netlist, and the two branch drains swapped along the output row in the layout), the half whose gate
+sees inn drives d2 in both states, and OTA1 is inverted. On a patched copy at tt, y1 latched at 0.04 V in ota1_loop, which stopped without a
+crossover, and ota1_ac found no unity-gain frequency. Such a fault is caught only by a run that
+gives no figure, so the chopper's planted fault is in clkgen instead (doc/clocking.rst).
+
 Flicker noise
 -------------
 

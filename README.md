@@ -101,6 +101,10 @@ output stage drawn with 4 of its 13 current units takes the model to 24.5 to 41.
 characterisation and fails sndr, and a test-logic window one cycle short fails logic_bench (358
 mismatched readouts).
 
+The four rows on clkgen's chopper phase (edges of ch while running, in test mode and with chop
+low, and the level of ch while held) and their planted fault, chop_clear taking run in place of
+enable, came after that run. Their figures are in doc/clocking.rst.
+
 The one row still unmet, the stretch SNDR at ss_cold, is listed with its figure and reason in
 signoff/pending, which CI prints.
 
@@ -128,7 +132,7 @@ The stretch SNDR row, missed at ss_cold, gates nothing and stays printed from si
 Longer runs outside CI are make targets, whose results are recorded in doc/: `make ota-corners`,
 `ota-crossings`, `ota-follower-op`, `ota-noise`, `bias-op`, `clkgen-corners`,
 `comparator-corners`, `comparator-levels`, `dacsel-corners`, `switch-ron`, `int1-transfer`,
-`modulator-mismatch` and `noise-budget`, with `test-exit`, `overrange`, `block-crossings` and `modulator-crossings`
+`modulator-mismatch`, `modulator-unchopped` and `noise-budget`, with `test-exit`, `overrange`, `block-crossings` and `modulator-crossings`
 for the review findings, `layout-png` for the picture above, `datasheet-plots` for the plots of
 the datasheet from the last sign-off run, and `logic` and `flow` for the test logic's testbenches
 and its OpenROAD run. The crossing targets also run at
