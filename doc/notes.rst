@@ -331,3 +331,25 @@ Replica servo of ota1_ac latched below ground
   loaded y1 through VREFN. The unchopped replica has no such path, and vgl sat at 0.11 V.
 - Fix: 100 MOhm from vgl to VREFN in ota1_ac and in the characterisation deck ota1_char. Its pole
   near 130 Hz is far below the unity-gain frequency, and ss_hot gives 68.6 dB and 1.31 MHz again.
+
+Chopper toggles move charge onto Cf1
+------------------------------------
+
+- Failure: in the chopped mode the modulator at tt read -0.391, -0.586 and -0.293 %FS at
+  xin = -0.5, 0 and +0.5, and row agreement missed at -0.5 and 0 (0.781 and 0.635 %FS against
+  0.5). Unchopped, the same bench gave +0.049 %FS at xin = 0 and 0.049 %FS of agreement. The runs
+  are ``signoff sim signoff/pamsd.toml modulator --corner tt --at xin=X --at chop=C --samples 0``,
+  the unchopped one through ``make modulator-unchopped``.
+- Cause: each toggle of OTA1's chopper, at the start of phi1, changes the charge on Cf1 while
+  int1 holds. Read as y1 - vg1 from late in phi2 to late in phi1 over 120 settled cycles, the
+  change was -3.1 to +0.9 mV a cycle, by the toggle's direction and by d, where it is +0.12 to
+  +0.14 mV unchopped. Its mean was -0.54, -1.17 and -0.84 mV at xin = +0.5, 0 and -0.5. At
+  xin = 0 that is 1.30 mV a cycle below the unchopped run, or -2.6 mV at the input
+  (Cf1/Cs1 = 2), against the -2.5 mV (-0.635 %FS) between the two estimates. At xin = 0 the bit
+  pattern locked to the chopper, with the same d in 49 of the 60 cycles of each state, so the two
+  directions did not average out. The int1 characterisation behind the model sees one toggle in
+  each of its two transfers and books it by d (other_error -2.79 and +2.56 mV at d = 0 and 1,
+  against -0.17 and +0.17 mV unchopped), which does not follow the chopper's own sequence. Which
+  devices carry the charge is not known yet.
+- Fix: none yet. The rows dc_typical and dc_corners still hold at tt, and the other corners were
+  not run in the chopped mode.

@@ -191,6 +191,46 @@ sees inn drives d2 in both states, and OTA1 is inverted. On a patched copy at tt
 crossover, and ota1_ac found no unity-gain frequency. Such a fault is caught only by a run that
 gives no figure, so the chopper's planted fault is in clkgen instead (doc/clocking.rst).
 
+The chop pin selects the mode of the whole modulator, and the modulator bench takes it from a row's
+``at`` or from ``--at chop=0`` (printed as chop). ``make modulator-unchopped`` runs the bench at tt
+and xin = 0 with chop low, through ``signoff sim signoff/pamsd.toml modulator --corner tt --at xin=0
+--at chop=0 --samples 0 --out build/runs/modulator-unchopped``. The chopped lines below are the same
+command with ``--at chop=1`` at the three inputs of the rows. int1 and the bias cell are extracted
+and the other blocks are schematics, as in CI.
+
+.. list-table:: Modulator at tt in both modes (bench modulator)
+   :header-rows: 1
+
+   * - chop
+     - xin
+     - error_pct, %FS
+     - delta_pct (model), %FS
+     - power_uw
+   * - 0
+     - 0
+     - +0.049
+     - 0.049
+     - 21.422
+   * - 1
+     - -0.5
+     - -0.391
+     - 0.781
+     - 21.442
+   * - 1
+     - 0
+     - -0.586
+     - 0.635
+     - 21.503
+   * - 1
+     - +0.5
+     - -0.293
+     - 0.049
+     - 21.403
+
+Unchopped, the modulator meets every row at this point. Chopped, the error is negative at all
+three inputs and row agreement (at most 0.5 %FS) misses at xin = -0.5 and 0. doc/notes.rst gives
+what is known of the cause. The chopper costs 0.08 uW at xin = 0.
+
 Flicker noise
 -------------
 

@@ -101,6 +101,10 @@ output stage drawn with 4 of its 13 current units takes the model to 24.5 to 41.
 characterisation and fails sndr, and a test-logic window one cycle short fails logic_bench (358
 mismatched readouts).
 
+In the chopped mode, the normal one, the modulator at tt reads -0.29 to -0.59 %FS, and row
+agreement misses at xin = -0.5 and 0 (0.78 and 0.64 %FS against 0.5). Unchopped it reads
++0.049 %FS at xin = 0. doc/ota1.rst has the runs and doc/notes.rst what is known of the cause.
+
 The four rows on clkgen's chopper phase (edges of ch while running, in test mode and with chop
 low, and the level of ch while held) and their planted fault, chop_clear taking run in place of
 enable, came after that run. Their figures are in doc/clocking.rst.
