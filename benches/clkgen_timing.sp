@@ -175,14 +175,14 @@ meas tran rst_fall when v(rst)=$&half fall=1 td=$&t_release_clk
 
 * CHOPPER PHASE
 * ch must stay low in reset, in test mode, in the cycle after it and while chop is low, and must
-* change at every phi1 rise of the running loop, the first cycle after a release in state 0.
-let t_count = 17.5*tclk
-let t_count_end = 49.5*tclk
+* change in the gap after every phi1 of the running loop, from state 0 at a release.
+let t_count = 17.25*tclk
+let t_count_end = 49.25*tclk
 let t_chop_low = 50.6*tclk
 let t_chop_end = 54*tclk
 let t_second = 16.25*tclk
-let t_cycle4 = 3.75*tclk
-let t_cycle5 = 4.75*tclk
+let t_cycle1 = 3.25*tclk
+let t_cycle2 = 4.25*tclk
 meas tran ch_rise_first when v(ch)=$&half rise=1 td=$&t_release
 meas tran ch_running_cycles when v(ch)=$&half rise=1 td=$&t_second
 meas tran ch_reset max v(ch) from=0 to=$&t_first
@@ -193,15 +193,16 @@ meas tran ch_chop_low max v(ch) from=$&t_chop_low to=$&t_chop_end
 meas tran chb_chop_low min v(chb) from=$&t_chop_low to=$&t_chop_end
 meas tran ck_first_rise when v(clk)=$&half rise=1 td=$&t_first
 meas tran ck_second_rise when v(clk)=$&half rise=1 td=$&t_second
-let t_second_toggle = 17.5*tclk
-meas tran phi1_second when v(phi1)=$&half rise=1 td=$&t_second_toggle
-* toggles of cycle 4 (to 1) and cycle 5 (to 0), against the phi1 rise and the other output
-meas tran phi1_c4 when v(phi1)=$&half rise=1 td=$&t_cycle4
-meas tran ch_c4 when v(ch)=$&half rise=1 td=$&t_cycle4
-meas tran chb_c4 when v(chb)=$&half fall=1 td=$&t_cycle4
-meas tran phi1_c5 when v(phi1)=$&half rise=1 td=$&t_cycle5
-meas tran ch_c5 when v(ch)=$&half fall=1 td=$&t_cycle5
-meas tran chb_c5 when v(chb)=$&half rise=1 td=$&t_cycle5
+meas tran phi1_second when v(phi1)=$&half fall=1 td=$&t_second
+* toggles of cycle 1 (to 1) and cycle 2 (to 0), against the gap between phi1 and phi2
+meas tran phi1_c1 when v(phi1)=$&half fall=1 td=$&t_cycle1
+meas tran phi2_c1 when v(phi2)=$&half rise=1 td=$&t_cycle1
+meas tran ch_c1 when v(ch)=$&half rise=1 td=$&t_cycle1
+meas tran chb_c1 when v(chb)=$&half fall=1 td=$&t_cycle1
+meas tran phi1_c2 when v(phi1)=$&half fall=1 td=$&t_cycle2
+meas tran phi2_c2 when v(phi2)=$&half rise=1 td=$&t_cycle2
+meas tran ch_c2 when v(ch)=$&half fall=1 td=$&t_cycle2
+meas tran chb_c2 when v(chb)=$&half rise=1 td=$&t_cycle2
 * edges of ch in 32 running cycles and while chop is low
 let n_all = length(time)
 let above = v(ch) gt half
@@ -225,10 +226,20 @@ let chb_chop_low_min_mv = chb_chop_low*1e3
 let ch_first_cycle = (ch_rise_first - ck_first_rise)/tclk
 let ch_first_after_reset_cycle = (ch_running_cycles - ck_second_rise)/tclk
 let ch_second_after_phi1_ns = (ch_running_cycles - phi1_second)*1e9
-let ch_after_phi1_ns = (ch_c4 - phi1_c4)*1e9
-let chb_after_phi1_ns = (chb_c5 - phi1_c5)*1e9
-let gap_rise = (ch_c4 - chb_c4)*1e9
-let gap_fall = (chb_c5 - ch_c5)*1e9
+* Each output must move after phi1 has fallen and before phi2 rises. The break is the time from
+* the fall of one output to the rise of the other.
+let ch_after_phi1_ns = (ch_c1 - phi1_c1)*1e9
+let chb_after_phi1_ns = (chb_c2 - phi1_c2)*1e9
+let ch_before_phi2_ns = (phi2_c2 - ch_c2)*1e9
+let chb_before_phi2_ns = (phi2_c1 - chb_c1)*1e9
+let margins = vector(4)
+let margins[0] = (chb_c1 - phi1_c1)*1e9
+let margins[1] = (ch_c2 - phi1_c2)*1e9
+let margins[2] = (phi2_c1 - ch_c1)*1e9
+let margins[3] = (phi2_c2 - chb_c2)*1e9
+let ch_gap_margin_ns = vecmin(margins)
+let gap_rise = (ch_c1 - chb_c1)*1e9
+let gap_fall = (chb_c2 - ch_c2)*1e9
 let ch_break_ns = gap_rise
 if gap_fall < gap_rise
   let ch_break_ns = gap_fall
@@ -241,6 +252,9 @@ echo "chb_chop_low_min_mv = $&chb_chop_low_min_mv"
 echo "ch_first_cycle = $&ch_first_cycle"
 echo "ch_first_after_reset_cycle = $&ch_first_after_reset_cycle"
 echo "ch_after_phi1_ns = $&ch_after_phi1_ns"
+echo "ch_before_phi2_ns = $&ch_before_phi2_ns"
+echo "chb_before_phi2_ns = $&chb_before_phi2_ns"
+echo "ch_gap_margin_ns = $&ch_gap_margin_ns"
 echo "ch_second_after_phi1_ns = $&ch_second_after_phi1_ns"
 echo "chb_after_phi1_ns = $&chb_after_phi1_ns"
 echo "ch_break_ns = $&ch_break_ns"

@@ -327,40 +327,55 @@ xi2n chop_clear_stack chop_sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xi3n chop_run chop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi3p chop_run chop_clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* CHOPPER WINDOW
+* window = NOR(phi1, phi2, ck) is high only in the gap between the fall of phi1 and the rise of
+* phi2. Then int1 holds with Cs1 off vg1 and int2 has taken y1, so OTA1's output can move while
+* the pair changes halves. The ck input keeps it low in the gap after phi2, where the master opens.
+xcw1p window_stack1 phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcw2p window_stack2 phi2 window_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcw3p window ck window_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcw1n window phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcw2n window phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcw3n window ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcw4n window_b window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcw4p window_b window vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * CHOPPER TOGGLE
-* The master is open while phi2 is high and the slave while phi1 is high, so the two are never
+* The master is open while phi1 is high and the slave in the window after it, so the two are never
 * open together and the state cannot run round the loop within one time step. The state changes
-* at the rise of phi1 and the master takes its complement in phi2. chop_clear forces the state to
-* 0 at once. Reset and test mode hold every phase, so the master keeps 0 and the first cycle after
-* them is in state 0.
+* in the gap after phi1, and the transfer of the same cycle is the first in the new state.
+* chop_clear forces the state to 0 at once. Reset and test mode hold every phase, so the master
+* keeps 0 there, and the first toggle after them comes in the gap of their first cycle.
+* Toggled at the rise of phi1, the chopper met the kick of Cs2 onto y1, and the gate charge that
+* the pair halves carried on and off vg1 moved Cf1 by up to 6 mV a cycle (doc/notes.rst).
 * A closed latch still flipped within one solver step, the slave at tt with 1 fF of devices on its
 * nodes and the master at ss_cold with 2 fF of wiring added, because a swing of a few fC stays
 * under the solver's charge tolerance of 10 fC. A 2 x 2 MIM unit (about 9 fF) on the storage
 * node of each latch makes such a step fail its error test.
 xym toggle_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xys toggle_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* master, open while phi2 is high
-xy1n chop_state_b phi2 toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy1p chop_state_b phi2b toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* master, open while phi1 is high
+xy1n chop_state_b phi1 toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy1p chop_state_b phi1b toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy2p toggle_master_b toggle_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy3p toggle_master_b chop_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy2n toggle_master_b toggle_master toggle_master_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy3n toggle_master_stack chop_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy4n toggle_master_hold toggle_master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy4p toggle_master_hold toggle_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy5n toggle_master_hold phi2b toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy5p toggle_master_hold phi2 toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* slave, open while phi1 is high
-xy6n toggle_master_b phi1 toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy6p toggle_master_b phi1b toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy5n toggle_master_hold phi1b toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy5p toggle_master_hold phi1 toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* slave, open in the window
+xy6n toggle_master_b window toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy6p toggle_master_b window_b toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy7p toggle_stack toggle_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy8p chop_state chop_clear toggle_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy7n chop_state toggle_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy8n chop_state chop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy9n chop_state_b chop_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xy9p chop_state_b chop_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy10n chop_state_b phi1b toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy10p chop_state_b phi1 toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy10n chop_state_b window_b toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xy10p chop_state_b window toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CHOPPER OUTPUTS
 * ch_request = NOR(chop_state_b, chb) and chb_request = NOR(chop_state, ch), so each output rises
@@ -422,4 +437,6 @@ cw_toggle_master_hold toggle_master_hold vss 2f
 cw_toggle_slave toggle_slave vss 2f
 cw_chop_state chop_state vss 2f
 cw_chop_state_b chop_state_b vss 2f
+cw_window window vss 2f
+cw_window_b window_b vss 2f
 .ends clkgen
