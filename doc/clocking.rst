@@ -225,13 +225,17 @@ test flip-flop, samples chop at the clk fall. chop_clear = NAND(enable, chop_sam
 the loop is halted (rst_n sampled low, test mode and the cycle after it) and while chop is sampled
 low, and it forces the state to 0 at once.
 
-The state itself is a toggle flip-flop whose master is open while phi2 is high and whose slave is
-open while phi1 is high. The two are never open together, and the state changes about 2 ns after
-the rise of phi1, at the start of the phase in which the first integrator holds. Since every phase
-is held in reset and test mode, the master keeps 0 there, so the first cycle after a release runs
-in state 0 and the first toggle comes at the second phi1. The storage node of each latch carries a
-2 x 2 um MIM unit (doc/notes.rst). ch = BUF(NOR(state_b, chb)) and chb = BUF(NOR(state, ch)), so
-each output rises only after the other has fallen.
+The state itself is a toggle flip-flop whose master is open while phi1 is high and whose slave is
+open in a window, NOR(phi1, phi2, ck), that is high only in the gap between the fall of phi1 and
+the rise of phi2. The two are never open together, and the state changes about 1 to 2 ns after
+phi1 falls and 14 to 24 ns before phi2 rises. In that gap int1 holds with Cs1 off vg1 and int2 has
+taken its sample of y1, so OTA1 can change its pair halves while nothing samples its output, and
+each transfer runs in the state that the next phi1 holds. At the rise of phi1 the chopper met the
+kick of Cs2 onto y1 and moved the charge on Cf1 by up to 6 mV a cycle (doc/notes.rst). Since every
+phase is held in reset and test mode, the master keeps 0 there, so the first phi1 after a release
+runs in state 0 and the first toggle comes in the gap after it. The storage node of each latch
+carries a 2 x 2 um MIM unit (doc/notes.rst). ch = BUF(NOR(state_b, chb)) and
+chb = BUF(NOR(state, ch)), so each output rises only after the other has fallen.
 
 clkgen_timing drives chop high through 50 Ohm from the start and low from 50.25 cycles. rst_n
 rises again at 16.25 cycles after the asynchronous clear, and the run lasts 54 cycles. An edge of ch
@@ -239,7 +243,7 @@ is a crossing of vdd/2. The window of the test-mode figures opens 50 ns after th
 takes test (8.5 cycles), once the clear has brought ch down from the state 1 in which test mode
 finds it, and closes at the end of the reset cycle after test (12.5 cycles).
 
-Four rows of signoff/pamsd.toml hold the chopper phase at every corner. The counts are exact,
+Five rows of signoff/pamsd.toml hold the chopper phase at every corner. The counts are exact,
 because a lost or extra toggle leaves OTA1's offset unchopped for a cycle. The held level is
 bounded at 10 % of the lowest supply, the logic low of the bench's edge times.
 
@@ -251,7 +255,7 @@ bounded at 10 % of the lowest supply, the logic low of the bench's edge times.
      - Figure
      - Bound
    * - chop_edges_running
-     - ch_edges_32, edges of ch from 17.5 to 49.5 cycles, one at each phi1 rise
+     - ch_edges_32, edges of ch from 17.25 to 49.25 cycles, one in the gap after each phi1
      - exactly 32
    * - chop_edges_test
      - ch_edges_test, edges of ch in test mode and the reset cycle after it
@@ -263,15 +267,17 @@ bounded at 10 % of the lowest supply, the logic low of the bench's edge times.
      - ch_held_max_mv, highest ch in the first reset, test mode, the cycle after it, the
        asynchronous clear and with chop low
      - at most 170 mV
+   * - chop_in_gap
+     - ch_gap_margin_ns, the least time from the fall of phi1 to the first edge of ch or chb, or
+       from the last edge to the rise of phi2, in the first two toggles
+     - at least 0 ns
 
 A held ch of some 20 uV is about 1e-4 of its bound, which signoff takes for a figure printed in the
 wrong unit, so the clkgen_timing entry lists ch_held_max_mv under as_printed.
 
-The first four columns below are from ``signoff sim signoff/pamsd.toml clkgen_timing --corner
-tt,ss_hot,ss_cold,ff_cold -j 2``, which met the four rows at every corner. ff_hot_lowv (ff, 1.7 V,
-70 C, low passives) is from ``make clkgen-corners``, which runs the same bench from
-crossings/crossings.toml at the five corners and gave the same figures at the other four. All are
-on the schematic.
+The table is from ``make clkgen-corners``, which runs the bench from crossings/crossings.toml at the
+four corners and at ff_hot_lowv (ff, 1.7 V, 70 C, low passives), on the schematic. The five rows
+are met at every one of them.
 
 .. list-table:: clkgen_timing, chopper phase, schematic
    :header-rows: 1
@@ -302,11 +308,11 @@ on the schematic.
      - 0
      - 0
    * - highest ch while held (ch_held_max_mv)
-     - 0.020
-     - 0.020
-     - 0.020
+     - 0.022
      - 0.023
-     - 0.048
+     - 0.020
+     - 0.024
+     - 0.051
    * - lowest chb while chop is low (mV)
      - 1800
      - 1700
@@ -314,23 +320,35 @@ on the schematic.
      - 1900
      - 1700
    * - first ch rise after the first clk rise of a release, both releases (cycles)
-     - 1.008
-     - 1.011
-     - 1.011
-     - 1.006
-     - 1.008
-   * - ch rise after the phi1 rise, first and second release (ns)
-     - 1.29, 1.28
-     - 1.91, 1.91
-     - 1.97, 1.96
-     - 0.91, 0.91
-     - 1.07, 1.07
-   * - chb rise after the phi1 rise (ns)
-     - 1.58
-     - 2.30
-     - 2.39
-     - 1.13
-     - 1.34
+     - 0.503
+     - 0.504
+     - 0.504
+     - 0.502
+     - 0.503
+   * - ch rise after the phi1 fall, first and second release (ns)
+     - 1.43, 1.44
+     - 2.09, 2.09
+     - 2.19, 2.18
+     - 1.03, 1.03
+     - 1.19, 1.19
+   * - chb rise after the phi1 fall (ns)
+     - 1.50
+     - 2.22
+     - 2.36
+     - 1.06
+     - 1.23
+   * - phi2 rise after the ch and chb edges (ns)
+     - 18.27, 18.27
+     - 24.40, 24.68
+     - 24.35, 24.53
+     - 13.80, 13.71
+     - 18.53, 18.59
+   * - least margin in the gap (ch_gap_margin_ns)
+     - 1.03
+     - 1.55
+     - 1.60
+     - 0.72
+     - 0.85
    * - lower of the two gaps between one output falling and the other rising (ns)
      - 0.40
      - 0.54
@@ -338,20 +356,20 @@ on the schematic.
      - 0.31
      - 0.34
    * - supply current, four running cycles (uA)
-     - 0.280
-     - 0.262
-     - 0.250
-     - 0.312
-     - 0.455
+     - 0.286
+     - 0.268
+     - 0.255
+     - 0.320
+     - 0.463
    * - power, loads included (uW)
-     - 0.505
-     - 0.446
-     - 0.424
-     - 0.594
-     - 0.773
+     - 0.514
+     - 0.455
+     - 0.434
+     - 0.607
+     - 0.786
 
-The held level is highest at ff_hot_lowv, 48 uV. The figures replace an earlier run of this table
-and differ from it by at most 0.01 ns, 0.002 mV and 0.001 uA or uW.
+The least margin is the fall of the first output after the fall of phi1, 0.72 ns at ff_cold, while
+the rise of phi2 follows the last edge by 13.7 ns or more.
 
 The planted fault tests/faults/clkgen_chop_clear_run.patch takes run, the sampled rst_n, into
 chop_clear in place of enable. Test mode then keeps the state 1 in which it finds the chopper, and

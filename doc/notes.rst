@@ -307,7 +307,7 @@ Chopper toggle latch flipping within one step
   10 fC, so such a step passes its error test. 2 fF of wiring on every node was not enough.
 - Fix: a 2 x 2 um MIM unit (about 9 fF) on the storage node of the master and of the slave. At
   ss_cold clkgen_timing then counts 32 edges of ch in 32 running cycles, each about 2 ns after
-  the rise of phi1.
+  the rise of phi1. The toggle has since moved to the gap after phi1 (see the note on Cf1 below).
 
 False operating point of ota1_ac in chopper state 1
 ---------------------------------------------------
@@ -340,16 +340,18 @@ Chopper toggles move charge onto Cf1
   0.5). Unchopped, the same bench gave +0.049 %FS at xin = 0 and 0.049 %FS of agreement. The runs
   are ``signoff sim signoff/pamsd.toml modulator --corner tt --at xin=X --at chop=C --samples 0``,
   the unchopped one through ``make modulator-unchopped``.
-- Cause: each toggle of OTA1's chopper, at the start of phi1, changes the charge on Cf1 while
-  int1 holds. Read as y1 - vg1 from late in phi2 to late in phi1 over 120 settled cycles, the
-  change was -3.1 to +0.9 mV a cycle, by the toggle's direction and by d, where it is +0.12 to
-  +0.14 mV unchopped. Its mean was -0.54, -1.17 and -0.84 mV at xin = +0.5, 0 and -0.5. At
-  xin = 0 that is 1.30 mV a cycle below the unchopped run, or -2.6 mV at the input
-  (Cf1/Cs1 = 2), against the -2.5 mV (-0.635 %FS) between the two estimates. At xin = 0 the bit
-  pattern locked to the chopper, with the same d in 49 of the 60 cycles of each state, so the two
-  directions did not average out. The int1 characterisation behind the model sees one toggle in
-  each of its two transfers and books it by d (other_error -2.79 and +2.56 mV at d = 0 and 1,
-  against -0.17 and +0.17 mV unchopped), which does not follow the chopper's own sequence. Which
-  devices carry the charge is not known yet.
-- Fix: none yet. The rows dc_typical and dc_corners still hold at tt, and the other corners were
-  not run in the chopped mode.
+- Cause: the chopper toggled about 1 ns after the rise of phi1, together with the switch that
+  joins Cs2 of int2 to y1. Cs2 still held the reference of the last phi2, so it kicked y1, and
+  vg1 with it through Cf1, by -140 to +150 mV within a nanosecond. The pair half that left vg1
+  at that moment took its gate charge (about 1.2 pF of gate) at the kicked level, so the charge
+  on Cf1 changed by -5.8 to +6.5 mV of y1 a toggle, with the sign of the kick, that is of the last
+  d. At xin = 0 the bit pattern locked to the chopper, with the same d in 49 of the 60 cycles of
+  each state, so the toggles did not average out. int1_transfer, which toggles the chopper,
+  read transfer errors of -5.70 and +4.98 mV at d = 0 and 1 (tt, xin = 0, schematic) against
+  about 0.17 mV unchopped.
+- Fix: clkgen toggles the chopper in the gap after phi1, when int1 holds with Cs1 off vg1 and int2
+  has taken its sample, so vg1 is settled when the pair halves change over. Row chop_in_gap holds
+  both chopper edges between the fall of phi1 and the rise of phi2. The same schematic deck, run
+  again with the new clkgen, reads +0.12 and +0.15 mV, and on the extracted int1 the transfer
+  errors are -0.02 to +0.56 mV at tt and ss_cold over xin = -0.5 to +0.5 (``signoff sim
+  signoff/pamsd.toml int1_transfer --corner tt,ss_cold --at xin=-0.5,0,0.5 --at chop=1``).

@@ -120,7 +120,8 @@ OTA1 is chopped at fs/2, so that the offset and flicker noise of its pair and mi
      - inp, inn
      - d2, d1
 
-ch and chb come from clkgen (doc/clocking.rst). The state changes at the rise of phi1, holds in
+ch and chb come from clkgen (doc/clocking.rst). The state changes in the gap between the fall of
+phi1 and the rise of phi2, so each transfer runs in the state that the next phi1 holds. It holds in
 reset, in test mode and in the cycle after it, and while chop is low.
 
 The benches ota1_ac and ota1_loop run both states and print each figure with a suffix _state0 or

@@ -19,7 +19,7 @@ tester.
                         +-[OTA1]-+--- y1                          +-[OTA2]-+--- y2 --[StrongARM + SR]--- bs
               VREFN ----+                               VREFN ----+
  clk --[clkgen]-- phi1, phi1e, phi2, phi2e, complements, rst, tm     dacsel: phi2 AND bs, phi2 AND NOT bs
- chop --[clkgen]-- ch, chb: OTA1's pair and mirror swapped at every phi1 while the loop runs
+ chop --[clkgen]-- ch, chb: OTA1's pair and mirror swapped after every phi1 while the loop runs
  test --[testsw]-- OTA1 follows vin onto aout through 20 kOhm
  In int1, VREFN reaches Cs1 through 20 kOhm, which keeps the virtual ground above -0.2 V at -6 dBFS.
  In reset, and for one cycle after test, each OTA follows VCM with its Cf plate parked on VREFN.
