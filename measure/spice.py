@@ -7,6 +7,7 @@ from .record import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=", re.IGNORECASE)
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 
@@ -15,14 +16,19 @@ def compose(deck, header, netlist, cells, params=None):
     parameters, then its body.
 
     Includes of the listed cells are dropped, since the netlist defines them (drawn cells as
-    extracted), and every other $ROOT include is given its absolute path.
+    extracted), and every other $ROOT include is given its absolute path. A deck's own .param line
+    for a parameter that params sets is dropped too, because the later line would win.
     """
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise MeasureError(f"{deck} is empty")
     dropped = {f"circuits/{cell}.sp" for cell in cells}
     body = []
+    given = {name.lower() for name in (params or {})}
     for line in lines[1:]:
+        param = PARAM.match(line)
+        if param and param.group(1).lower() in given:
+            continue
         match = INCLUDE.match(line)
         if match:
             path = match.group(1).replace("$ROOT", str(ROOT))

@@ -55,3 +55,12 @@ def test_run_with_a_figure_that_is_not_finite_fails(tmp_path):
 def test_run_of_a_broken_deck_fails(tmp_path):
     with pytest.raises(MeasureError):
         spice.run(DIVIDER.format(rbottom="{nothing}", extra=""), tmp_path, "divider", ["half"])
+
+
+def test_compose_gives_a_bench_parameter_over_the_deck_default(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.param chop = 1\n.PARAM chopper = 1\nv1 a 0 {chop}\n")
+    lines = spice.compose(deck, "header.spice", "cells.spice", [], {"chop": 0}).splitlines()
+    assert ".param chop = 0" in lines
+    assert ".param chop = 1" not in lines
+    assert ".PARAM chopper = 1" in lines
