@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "char"
 INT1_DECK = ROOT / "benches" / "int1_transfer.sp"
 BAND = (3.9, 1000.0)  # Hz, OSR 128 at 256 kHz, from the first bin of the spectrum
+INT1_CYCLES = (1, 2, 3, 4)  # transfers that int1_transfer reads, in order
 
 
 def slew_rates(time, output, plate):
@@ -80,9 +81,65 @@ def flicker_coefficient(inband, white, band=BAND):
     return max(flicker_power, 0.0) / math.log(high / low)
 
 
+def chopper_level(value, name):
+    """0 or 1 from a level read as a fraction of vdd, which must sit within 0.1 of either rail."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    for level in (0, 1):
+        if abs(value - level) <= 0.1:
+            return level
+    raise MeasureError(f"{name} is {value:.3g} of vdd, neither low nor high")
+
+
+def cycle_errors(figures):
+    """Each cycle that int1_transfer reads, as (d, state, phi2 error, phi1 error, w) with the
+    errors in volts of y1 and w = y1 - vdac at the end of the cycle's phi2 in volts."""
+    cycles = []
+    for cycle in INT1_CYCLES:
+        names = [f"cycle{cycle}_{figure}" for figure in ("d", "ch", "phi2_error_mv", "phi1_error_mv", "y1_dac_v")]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MeasureError(f"int1_transfer: no figure {', '.join(missing)}")
+        for name in names[2:]:
+            if not math.isfinite(figures[name]):
+                raise MeasureError(f"{name} is {figures[name]}")
+        cycles.append((chopper_level(figures[names[0]], names[0]), chopper_level(figures[names[1]], names[1]),
+                       figures[names[2]] * 1e-3, figures[names[3]] * 1e-3, figures[names[4]]))
+    return cycles
+
+
+def state_transfer_errors(figures, chop=1):
+    """The "other" transfer error of one int1_transfer run for each d and chopper state, as
+    {(d, state): volts of y1}.
+
+    The chopped mode must hold both d in both states, and each error is the phi2 part alone,
+    since the model adds the toggle on its own. The unchopped mode must stay in state 0, and its
+    errors are the whole errors of cycles 3 and 4, the transfers of other_error_d0_mv and
+    other_error_d1_mv. Where two cycles share a d and a state, the later one is taken.
+    """
+    errors = {}
+    for d, state, phi2, phi1, _ in cycle_errors(figures):
+        errors[(d, state)] = phi2 if chop else phi2 + phi1
+    expected = {(d, state) for d in (0, 1) for state in ((0, 1) if chop else (0,))}
+    if set(errors) != expected:
+        found = ", ".join(f"d = {d} in state {state}" for d, state in sorted(errors))
+        raise MeasureError(f"int1_transfer ran {found}; the {'chopped' if chop else 'unchopped'} mode needs "
+                           + ", ".join(f"d = {d} in state {state}" for d, state in sorted(expected)))
+    return errors
+
+
+def toggle_points(figures):
+    """{state: [(w, phi1 error)]} of one chopped int1_transfer run, by the state that each toggle
+    leaves."""
+    points = {0: [], 1: []}
+    for _, state, _, phi1, w in cycle_errors(figures):
+        points[state].append((w, phi1))
+    return points
+
+
 def transfer_error_fit(xins, errors):
-    """Polynomial in x of the first integrator's transfer error, as (c0, c1, c2), of the highest
-    order that the points fix, up to 2."""
+    """Polynomial of the first integrator's transfer error, in x or in w, as (c0, c1, c2), of the
+    highest order that the points fix, up to 2."""
     xins = np.asarray(xins, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if len(xins) == 0 or len(xins) != len(errors) or len(set(xins.tolist())) != len(xins):
@@ -94,16 +151,18 @@ def transfer_error_fit(xins, errors):
 
 # OTAS AND COMPARATOR
 def characterise_ota(name, header, netlist, folder):
+    # only OTA1 is chopped, and its offset is read in both states
+    offsets = ("vos", "vos_s1") if name == "ota1" else ("vos",)
     figures = spice.run(spice.compose(DECKS / f"{name}_char.sp", header, netlist, bench.CELLS), folder,
                         f"{name}_char", needed=[f"{name}_{figure}" for figure in
-                                                ("noise_inband_v", "noise_white", "y_v", "vos", "gain", "ugf", "cin",
-                                                 "ymax", "ymin")])
+                                                ("noise_inband_v", "noise_white", "y_v", *offsets, "gain", "ugf",
+                                                 "cin", "ymax", "ymin")])
     spice.run(spice.compose(DECKS / f"{name}_slew.sp", header, netlist, bench.CELLS), folder, f"{name}_slew",
               needed=[f"{name}_slew_done"])
     nodes = ["v(y1)", "v(cs1_l)"] if name == "ota1" else ["v(y2)", "v(cs2_l)"]
     time, columns = read_record(Path(folder) / f"{name}_slew.dat", nodes)
     rise, fall = slew_rates(time, *columns.values())
-    params = {f"{name}_{figure}": figures[f"{name}_{figure}"] for figure in ("gain", "ugf", "cin", "vos", "ymin", "ymax")}
+    params = {f"{name}_{figure}": figures[f"{name}_{figure}"] for figure in ("gain", "ugf", "cin", *offsets, "ymin", "ymax")}
     params.update({f"{name}_y0": figures[f"{name}_y_v"], f"{name}_sr_rise": rise, f"{name}_sr_fall": fall,
                    f"{name}_white": figures[f"{name}_noise_white"],
                    f"{name}_flicker": flicker_coefficient(figures[f"{name}_noise_inband_v"],
@@ -138,17 +197,28 @@ def characterise_otas(header, netlist, folder):
 
 # FIRST INTEGRATOR
 def characterise_int1(header, netlist, folder, xins, chop=1):
-    """The first integrator's transfer error for d = 0 and 1 against x, the output levels at
-    release and the settling time, from the int1_transfer deck at each input of xins."""
-    needed = ["other_error_d0_mv", "other_error_d1_mv", "y1_reset_v", "y2_reset_v", "phi2e_width_us"]
+    """The first integrator's transfer error for d = 0 and 1 against x in each chopper state that
+    the mode runs, the toggle error against w in the chopped mode, the output levels at release and
+    the settling time, from the int1_transfer deck at each input of xins. The unchopped mode leaves
+    the state-1 and toggle parameters to the model's defaults."""
+    needed = ["y1_reset_v", "y2_reset_v", "phi2e_width_us"]
+    needed += [f"cycle{cycle}_{figure}" for cycle in INT1_CYCLES
+               for figure in ("d", "ch", "phi2_error_mv", "phi1_error_mv", "y1_dac_v")]
     runs = []
     for index, xin in enumerate(xins):
         deck = spice.compose(INT1_DECK, header, netlist, bench.CELLS, {"xin": xin, "chop": chop})
         runs.append(spice.run(deck, Path(folder) / f"x{index}", "int1_transfer", needed))
+    errors = [state_transfer_errors(run, chop) for run in runs]
     params = {}
-    for d in (0, 1):
-        fit = transfer_error_fit(xins, [run[f"other_error_d{d}_mv"] * 1e-3 for run in runs])
-        params.update({f"int1_err_d{d}_c{order}": value for order, value in enumerate(fit)})
+    for state, prefix in ((0, "int1_err"), (1, "int1_err_s1"))[:2 if chop else 1]:
+        for d in (0, 1):
+            fit = transfer_error_fit(xins, [error[(d, state)] for error in errors])
+            params.update({f"{prefix}_d{d}_c{order}": value for order, value in enumerate(fit)})
+    if chop:
+        for state in (0, 1):
+            points = [point for run in runs for point in toggle_points(run)[state]]
+            fit = transfer_error_fit(*zip(*points))
+            params.update({f"int1_toggle_s{state}_c{order}": value for order, value in enumerate(fit)})
     params["y1_reset"] = float(np.mean([run["y1_reset_v"] for run in runs]))
     params["y2_reset"] = float(np.mean([run["y2_reset_v"] for run in runs]))
     params["t_settle"] = float(np.mean([run["phi2e_width_us"] for run in runs])) * 1e-6

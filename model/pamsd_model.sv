@@ -64,8 +64,17 @@ module pamsd_model #(
 
   // CHOPPER
   // OTA1's pair and mirror change places at each clk rise while the loop runs, so their offset
-  // and flicker noise change sign. State 0 in reset, in test and with CHOP low.
+  // and flicker noise change sign. State 0 in reset, in test, in the first cycle after either
+  // and with CHOP low.
   parameter bit CHOP = 1'b0,
+  // Charge that a toggle leaves on Cf1, as an error on y1, in powers of w = y1 - vdac at the end of
+  // the transfer before it (vdac the level that Cs2 held in that phi2), leaving state 0 or state 1
+  parameter real INT1_TOGGLE_S0_C0 = 0.0,
+  parameter real INT1_TOGGLE_S0_C1 = 0.0,
+  parameter real INT1_TOGGLE_S0_C2 = 0.0,
+  parameter real INT1_TOGGLE_S1_C0 = 0.0,
+  parameter real INT1_TOGGLE_S1_C1 = 0.0,
+  parameter real INT1_TOGGLE_S1_C2 = 0.0,
 
   // RESET
   parameter real Y1_RESET = 0.6,  // at the first strobe after a release
@@ -177,6 +186,11 @@ module pamsd_model #(
              : INT1_ERR_D0_C0 + x * (INT1_ERR_D0_C1 + x * INT1_ERR_D0_C2);
   endfunction
 
+  function automatic real int1_toggle(input logic state, input real w);
+    if (state) return INT1_TOGGLE_S1_C0 + w * (INT1_TOGGLE_S1_C1 + w * INT1_TOGGLE_S1_C2);
+    return INT1_TOGGLE_S0_C0 + w * (INT1_TOGGLE_S0_C1 + w * INT1_TOGGLE_S0_C2);
+  endfunction
+
   // OTA1's input offset in a chopper state, with the flicker noise that changes sign with it
   function automatic real ota1_offset(input logic state, input real flicker);
     return state ? OTA1_VOS_S1 - flicker : OTA1_VOS + flicker;
@@ -222,15 +236,20 @@ module pamsd_model #(
     else late1 <= tm;
 
   // PHI1: strobe, chopper toggle, then sample
+  // clkgen's toggle takes its next state in phi2, so the first cycle after a halt stays in state 0
+  // and the first toggle comes at the second phi1.
   always @(posedge clk) begin
+    real held;
     #1;
     if (!halt) begin
+      held = bs ? VREFP : VREFN;
       bs = (y2 - VCM) > CMP_VOS;
-      armed = 1'b1;
-      if (CHOP) begin
+      if (CHOP && armed) begin
+        y1 = clip(y1 + int1_toggle(chopper, y1 - held), OTA1_YMIN, OTA1_YMAX);
         chopper = !chopper;
         track_offset(ota1_offset(chopper, flicker_held1));
       end
+      armed = 1'b1;
     end
   end
 

@@ -130,3 +130,72 @@ def test_one_input_gives_a_constant_error():
 def test_transfer_error_without_distinct_points_fails(xins, errors):
     with pytest.raises(MeasureError):
         characterise.transfer_error_fit(xins, errors)
+
+
+# TRANSFER ERROR BY CHOPPER STATE
+
+def cycle_figures(states, phi2_mv, phi1_mv=(0.0, 0.0, 0.0, 0.0), w=(-0.5, 0.6, 0.9, 0.0), decisions=(1, 0, 0, 1)):
+    """Figures of an int1_transfer run whose cycles 1 to 4 ran in the given states."""
+    figures = {}
+    for cycle, values in enumerate(zip(decisions, states, phi2_mv, phi1_mv, w), start=1):
+        d, state, phi2, phi1, level = values
+        figures.update({f"cycle{cycle}_d": d + 2e-8, f"cycle{cycle}_ch": state + 3e-7,
+                        f"cycle{cycle}_phi2_error_mv": phi2, f"cycle{cycle}_phi1_error_mv": phi1,
+                        f"cycle{cycle}_y1_dac_v": level})
+    return figures
+
+
+def test_chopped_run_gives_each_d_in_each_state_without_the_toggle():
+    figures = cycle_figures((0, 1, 0, 1), (0.1, -0.2, -0.3, 0.05), phi1_mv=(2.5, -3.0, -3.1, 0.4))
+    errors = characterise.state_transfer_errors(figures)
+    assert errors == pytest.approx({(1, 0): 0.1e-3, (0, 1): -0.2e-3, (0, 0): -0.3e-3, (1, 1): 0.05e-3}, rel=1e-12)
+
+
+def test_unchopped_run_takes_the_whole_error_of_the_later_cycles():
+    figures = cycle_figures((0, 0, 0, 0), (0.08, -0.26, -0.27, 0.09), phi1_mv=(0.0, 0.0, 0.01, -0.005))
+    errors = characterise.state_transfer_errors(figures, chop=0)
+    assert errors == pytest.approx({(0, 0): -0.26e-3, (1, 0): 0.085e-3}, rel=1e-12)
+
+
+def test_state_is_read_not_assumed():
+    # the same errors with the states the other way round land under the other state
+    errors = characterise.state_transfer_errors(cycle_figures((1, 0, 1, 0), (2.5, -3.2, -3.3, 0.5)))
+    assert errors[(1, 1)] == pytest.approx(2.5e-3) and errors[(1, 0)] == pytest.approx(0.5e-3)
+
+
+def test_toggle_points_go_to_the_state_they_leave():
+    points = characterise.toggle_points(cycle_figures((0, 1, 0, 1), (0, 0, 0, 0), phi1_mv=(2.5, -3.0, -3.1, 0.4)))
+    assert np.allclose(points[0], [(-0.5, 2.5e-3), (0.9, -3.1e-3)], rtol=0, atol=1e-12)
+    assert np.allclose(points[1], [(0.6, -3.0e-3), (0.0, 0.4e-3)], rtol=0, atol=1e-12)
+
+
+def test_toggle_error_of_a_known_line_in_w():
+    # 2 mV less for each volt of w, 0.5 mV at w = 0, from two runs
+    runs = [cycle_figures((0, 1, 0, 1), (0, 0, 0, 0), phi1_mv=tuple(0.5 - 2.0 * w for w in levels), w=levels)
+            for levels in ((-0.5, 0.6, 0.9, 0.0), (-0.7, 0.2, 0.3, -0.8))]
+    points = [point for run in runs for point in characterise.toggle_points(run)[0]]
+    assert characterise.transfer_error_fit(*zip(*points)) == pytest.approx((0.5e-3, -2.0e-3, 0.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("states, chop, reason", [
+    ((0, 0, 0, 0), 1, "chopped mode needs"),
+    ((0, 1, 0, 1), 0, "unchopped mode needs"),
+    ((0, 1, 1, 1), 1, "chopped mode needs"),
+    ((0, 0.5, 0, 1), 1, "neither low nor high"),
+])
+def test_runs_without_the_states_of_their_mode_fail(states, chop, reason):
+    with pytest.raises(MeasureError, match=reason):
+        characterise.state_transfer_errors(cycle_figures(states, (1.0, 2.0, 3.0, 4.0)), chop=chop)
+
+
+@pytest.mark.parametrize("name, value", [("cycle2_ch", None), ("cycle3_phi2_error_mv", None),
+                                         ("cycle4_y1_dac_v", None), ("cycle4_d", float("nan")),
+                                         ("cycle1_phi1_error_mv", float("inf"))])
+def test_missing_or_garbled_cycle_figure_fails(name, value):
+    figures = cycle_figures((0, 1, 0, 1), (1.0, 2.0, 3.0, 4.0))
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(MeasureError, match=name):
+        characterise.state_transfer_errors(figures)

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -119,6 +120,107 @@ def test_transfer_error_of_state_one_acts_only_when_chopped(tmp_path):
     chopped = dc_estimate(tmp_path, 0.25, int1_err_s1_d0_c0=2e-3, int1_err_s1_d1_c0=2e-3, chop=1)
     assert unchopped == pytest.approx(dc_estimate(tmp_path, 0.25), abs=1e-9)
     assert chopped - dc_estimate(tmp_path, 0.25, chop=1) == pytest.approx(0.005, abs=0.002)
+
+
+# MODEL, CHOPPER STATE IN EACH CYCLE
+# rst_n rises at 2.25 periods, test is high from 8.25 to 12.25 periods, and each line is read
+# just after a clk fall, where the phi2 transfer of that cycle is done
+
+PROBE = """
+module probe_tb;
+  localparam real PERIOD = 3906.25;
+  logic clk = 1'b0, rst_n = 1'b0, test = 1'b0;
+  real vin = 0.7, y1, y2;
+  logic bs;
+  pamsd_model #(.NOISE(1'b0){overrides}) dut (.clk(clk), .rst_n(rst_n), .test(test), .vin(vin),
+                                                          .bs(bs), .y1(y1), .y2(y2));
+  always #(PERIOD / 2.0) clk = !clk;
+  initial begin
+    #(2.25 * PERIOD) rst_n = 1'b1;
+    #(6.0 * PERIOD) test = 1'b1;
+    #(4.0 * PERIOD) test = 1'b0;
+    #(8.0 * PERIOD) $finish;
+  end
+  always @(negedge clk) begin
+    #3;
+    $display("%0d %0d %0d %0.15e", dut.halt, dut.chopper, bs, y1);
+  end
+endmodule
+"""
+
+
+def probe(tmp_path, chop=1, **params):
+    """(halt, state, bs, y1) after each clk fall of the probe testbench."""
+    overrides = "".join(f", .{name.upper()}({value!r})" for name, value in {"chop": chop, **params}.items())
+    source = tmp_path / "probe_tb.sv"
+    source.write_text(PROBE.format(overrides=overrides))
+    binary = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, model.SOURCES[:1]), str(source)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout.splitlines()
+    rows = [line.split() for line in lines if line[:1].isdigit()]
+    return [(int(halt), int(state), int(bit), float(y1)) for halt, state, bit, y1 in rows]
+
+
+def running_states(rows):
+    """The chopper state of each transfer, one list for each run of the loop between halts."""
+    runs, current = [], []
+    for previous, row in zip(rows, rows[1:]):
+        if not row[0] and not previous[0]:
+            current.append(row[1])
+        elif current:
+            runs.append(current)
+            current = []
+    return runs + ([current] if current else [])
+
+
+def test_first_cycle_after_reset_and_after_test_is_in_state_zero(tmp_path):
+    # clkgen's toggle takes its next state in phi2, so cycle 1 runs in state 0 and the first
+    # toggle comes at the second phi1, after a release from reset as after a test-mode exit
+    after_reset, after_test = running_states(probe(tmp_path))
+    assert after_reset == [0, 1, 0, 1, 0]
+    assert after_test[:5] == [0, 1, 0, 1, 0]
+
+
+def test_transfer_error_of_state_one_acts_in_state_one_only(tmp_path):
+    # 1 uV on each y1 step of state 1 moves no decision in these few cycles, so each step differs
+    # from the run without it by exactly that in state 1 and by nothing in state 0
+    plain = probe(tmp_path)
+    shifted = probe(tmp_path, int1_err_s1_d0_c0=1e-6, int1_err_s1_d1_c0=1e-6)
+    assert [row[:3] for row in plain] == [row[:3] for row in shifted]
+    steps = [(row[1], (new[3] - new_before[3]) - (row[3] - before[3]))
+             for before, row, new_before, new in zip(plain, plain[1:], shifted, shifted[1:]) if not row[0]
+             and not before[0]]
+    assert {state for state, _ in steps} == {0, 1}
+    for state, difference in steps:
+        assert difference == pytest.approx(1e-6 if state else 0.0, abs=1e-12)
+
+
+def y1_steps(rows):
+    """(first, state, bs, y1 before, step of y1) of each transfer, first where it is the first
+    after a release."""
+    return [(rows[index - 2][0], rows[index][1], rows[index - 1][2], rows[index - 1][3],
+             rows[index][3] - rows[index - 1][3])
+            for index in range(2, len(rows)) if not rows[index][0] and not rows[index - 1][0]]
+
+
+def test_toggle_error_acts_at_the_toggle_on_y1_against_the_held_dac_level(tmp_path):
+    # A toggle out of state 0 adds 1 uV, and one out of state 1 adds 1 uV for each volt of y1 over
+    # the DAC level of the transfer before it, so the step of a cycle changes by that of the
+    # toggle at its start. The first cycle after a release has no toggle.
+    plain = probe(tmp_path)
+    shifted = probe(tmp_path, int1_toggle_s0_c0=1e-6, int1_toggle_s1_c1=1e-6)
+    assert [row[:3] for row in plain] == [row[:3] for row in shifted]
+    steps = list(zip(y1_steps(plain), y1_steps(shifted)))
+    assert sum(first for (first, *_), _ in steps) == 2
+    for (first, state, held_bs, _, step), (_, _, _, y1_before, new_step) in steps:
+        w = y1_before - (1.0 if held_bs else 0.2)
+        expected = 0.0 if first else (1e-6 if state == 1 else 1e-6 * w)
+        assert new_step - step == pytest.approx(expected, abs=1e-12)
+
+
+def test_toggle_error_does_nothing_unchopped(tmp_path):
+    plain = probe(tmp_path, chop=0)
+    assert probe(tmp_path, chop=0, int1_toggle_s0_c0=1e-3, int1_toggle_s1_c0=1e-3) == plain
 
 
 # MODEL, NOISE

@@ -59,8 +59,11 @@ vrep_tgt tgt_rep 0 0.8
 erep inp_rep vrefn tgt_rep y_repf 1
 
 * DEVICE UNDER TEST
-* chopper held in state 0, in every OTA1 of this deck
-xdut vdd vss vbp inp1 inn y1 lo hi ota1
+* Every OTA1 of this deck is held in chopper state 0. The one under test takes its state from ech
+* and echb, which the offset run in state 1 swaps.
+xdut vdd vss vbp inp1 inn y1 ch_dut chb_dut ota1
+ech ch_dut 0 hi 0 0
+echb chb_dut 0 hi 0 1
 
 * Fixture: DC servo on inn holds y1 at 0.8 V, open above 1 uHz, vac carries the test signal
 rsrv_f y1 y_f 1G
@@ -97,11 +100,18 @@ setplot noise3
 let white = inoise_spectrum
 echo "ota1_noise_white = $&white"
 
-* OFFSET AT 0.8 V
+* OFFSET AT 0.8 V, BOTH CHOPPER STATES
 op
 let vos = v(inp1) - v(inn)
 echo "ota1_y_v = $&v(y1)"
 echo "ota1_vos = $&vos"
+alter ech gain = 1
+alter echb gain = 0
+op
+let vos_s1 = v(inp1) - v(inn)
+echo "ota1_vos_s1 = $&vos_s1"
+alter ech gain = 0
+alter echb gain = 1
 
 * GAIN AND UNITY-GAIN FREQUENCY
 ac dec 20 0.01 100meg
