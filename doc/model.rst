@@ -35,6 +35,28 @@ first, then settles exponentially. The first integrator adds its transfer error,
 x = (vin - VCM) / (VREFP - VCM) for d = 0 and for d = 1 (case S1), and both outputs clip at the
 levels that the OTAs reach.
 
+Chopper
+-------
+
+With CHOP set (pin chop high, the normal mode) OTA1's chopper state toggles at every clk rise of
+a running loop except the first after a halt. clkgen's toggle latch takes its next state in phi2,
+so cycle 1 after a release from reset or from test mode runs in state 0 and cycle 2 in state 1, as
+int1_transfer reads on v(ch). The state sets OTA1's input offset (OTA1_VOS in state 0, OTA1_VOS_S1
+in state 1) and the sign of its flicker noise. While int1 holds, the charge on its virtual ground
+stays, so a change of offset at a toggle moves y1 by (CF1 + OTA1_CIN) / CF1 of it. With CHOP low
+the state stays 0.
+
+The transfer error of state 1 has its own coefficients (INT1_ERR_S1_Dd_Ck). A toggle adds an error
+of its own, which follows w = y1 - vdac at the end of the transfer before it, where vdac is the
+reference that Cs2 held in that phi2 (VREFP for d = 1, VREFN for d = 0). The toggle comes about
+2 ns after the rise of phi1, when Cs2 has just met y1 and pulls it towards vdac. vg1 follows y1
+through Cf1 for some tens of nanoseconds, and in that time the input chopper hands the gate of
+one pair half from inn to inp and the other's back. The half that leaves takes the charge of its
+gate at the displaced vg1, and that charge stays on Cf1. In int1_transfer at tt this is -3.1 mV of
+y1 at w = +0.89 V and +6.3 mV at w = -0.80 V, against 0.1 to 0.3 mV for the transfer itself. The
+model adds INT1_TOGGLE_Sk_C0 + w (INT1_TOGGLE_Sk_C1 + w INT1_TOGGLE_Sk_C2) to y1 at a toggle out of
+state k.
+
 Noise is added in phi2 from one seeded sequence ($dist_normal):
 
 - kT/C of each sampling capacitor, 2kT/Cs for the two phases;
@@ -63,7 +85,11 @@ fails, or a figure that is missing, not finite or outside its physical range, fa
      - input capacitance at 10 kHz with the output AC-shorted
    * - OTAk_VOS, OTAk_Y0
      - otak_char
-     - v(inp) - v(inn) at the output centre, with the inverting input held by the servo
+     - v(inp) - v(inn) at the output centre, with the inverting input held by the servo, OTA1 in
+       chopper state 0
+   * - OTA1_VOS_S1
+     - ota1_char
+     - the same with OTA1 in state 1, one more operating point after the first
    * - OTAk_YMIN, OTAk_YMAX
      - otak_char
      - output with 50 mV of differential input each way, servo off
@@ -79,19 +105,42 @@ fails, or a figure that is missing, not finite or outside its physical range, fa
      - comparator_offset
      - a ramp of inp 2 mV up and down about VCM with one decision a microsecond; the mean of the
        two switching points
-   * - INT1_ERR_Dd_Ck
+   * - INT1_ERR_Dd_Ck, INT1_ERR_S1_Dd_Ck
      - int1_transfer
-     - other_error_d0_mv and other_error_d1_mv at each xin, fitted in x (three points in the model
-       bench, the row's own xin in the modulator bench)
+     - the error of the d = 0 and d = 1 transfer in state 0 and in state 1 at each xin, fitted in x
+       (three points in the model bench, the row's own xin in the modulator bench); the unchopped
+       mode fits state 0 alone, from the whole error of cycles 3 and 4
+   * - INT1_TOGGLE_Sk_Cn
+     - int1_transfer
+     - the error of each toggle out of state k against w, fitted over every point of the runs
+       (six in the model bench, two in the modulator bench); chopped mode only
    * - Y1_RESET, Y2_RESET, T_SETTLE
      - int1_transfer
      - y1 and y2 just before the first strobe after the release, and the phi2e high time
+
+int1_transfer forces d = 1, 0, 0, 1 in cycles 1 to 4 after the release. In the chopped mode these
+run in states 0, 1, 0, 1, so the four cycles hold each d in each state and the deck needs no more
+cycles. It reads the state and d of each cycle on v(ch) and v(d) in the middle of its phi2, and
+splits the error of each cycle 3 ns before the next rise of phi1:
+
+- the phi2 part, from late in the cycle's phi1 to that point, less the ideal Cs1/Cf1 (vin - vdac)
+  and the Cs1/Cf1 (vg1 - VREFN) term, which is the transfer's own error;
+- the phi1 part, from that point to late in the next phi1, which holds the toggle;
+- w, y1 at that point less vdac.
+
+It prints them as cycleK_d, cycleK_ch, cycleK_phi2_error_mv, cycleK_phi1_error_mv and
+cycleK_y1_dac_v. A state or d that does not read within 10 % of a rail, or a mode without its
+states (both in the chopped mode, state 0 alone in the unchopped mode), fails the bench. Where two
+cycles share a d and a state, the later one is taken. The figures of the rows (vg_min_d0_v and the
+other cycle 3 and cycle 4 figures) keep their meaning. In the unchopped mode cycles 1 and 2 give
+the same error as cycles 4 and 3 within 0.3 uV of y1 (tt, xin = 0.5), so cycles 1 and 2 are
+representative.
 
 Benches
 -------
 
 - Bench model characterises the blocks at the corner, fits the transfer error at xin = -0.5, 0 and
-  +0.5, and runs the model from reset for 1,024 + 65,536 cycles of a 250 Hz sine at -6 dBFS with
+  +0.5 in the mode of its row, and runs the model from reset for 1,024 + 65,536 cycles of a 250 Hz sine at -6 dBFS with
   seed 7. sndr_db takes the last 65,536 bits as +1 and -1, through a periodic Hann window, with the
   signal in bins 62 to 66 and noise and distortion in bins 2 to 256. It also prints OTA1's in-band
   input noise (case R7), its sampled thermal part and flicker part, and the kT/C of Cs1 in the band.
@@ -248,8 +297,41 @@ that is not resolved by one run.
   or -0.24 to +1.11 dB in SNDR. At every corner this is within the floor's seed spread at that
   corner, so the budget adds up to the full run within what the seed alone moves.
 
+The budget above predates the chopper in the model and was not run again at every corner. Run at
+tt in the chopped mode (``signoff sim signoff/pamsd.toml noise_budget --corner tt``) the bench
+completes, but every run of it is set by the second harmonic of the toggle error, not by noise.
+
 Results
 -------
 
 See the results table of doc/datasheet.rst for the figures of the last sign-off run, and its noise
-table for the budget above.
+table for the budget above. The figures below come from the model with the chopper, in both modes.
+
+.. list-table:: SNDR of bench model, dB (``signoff sim signoff/pamsd.toml model --corner tt,ss_hot,ss_cold,ff_cold --at chop=0,1 --samples 0``)
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - chopped (chop = 1, rows sndr and sndr_stretch)
+     - 63.24
+     - 64.17
+     - 60.66
+     - 63.14
+   * - unchopped (chop = 0, row sndr_unchopped)
+     - 81.99
+     - 82.22
+     - 81.41
+     - 81.00
+
+- The unchopped mode meets 78 dB at every corner, and 81 dB too. The noise budget's full run
+  (80.63 to 81.85 dB) was made before OTA1 had a chopper.
+- The chopped mode misses row sndr at every corner. The stretch row, second attempt, is missed
+  too, so no row at 82 dB is added.
+- The loss is the toggle error. The parameters of the tt run, given to measure/model.py again,
+  give 82.01 dB with the toggle error left out and 82.19 dB with every int1 error left out. Its
+  term in w alone gives 67.14 dB, since the part in y1 leaks the first integrator by about 0.5 %
+  a cycle and the in-band quantisation noise rises. Its term in w squared alone gives 65.84 dB,
+  with the second harmonic at -66.0 dBc.

@@ -331,3 +331,51 @@ Replica servo of ota1_ac latched below ground
   loaded y1 through VREFN. The unchopped replica has no such path, and vgl sat at 0.11 V.
 - Fix: 100 MOhm from vgl to VREFN in ota1_ac and in the characterisation deck ota1_char. Its pole
   near 130 Hz is far below the unity-gain frequency, and ss_hot gives 68.6 dB and 1.31 MHz again.
+
+int1_transfer without a mode
+----------------------------
+
+- Failure: ``signoff sim signoff/pamsd.toml int1_transfer --corner tt --at xin=0.5`` stopped in
+  ngspice with "Undefined parameter [chop]", so row int1_vg_min was not measured.
+- Cause: benches/sources.inc drives pin chop at {chop*vdd}. The command benches pass chop through
+  spice.compose, and the deck itself set no default.
+- Fix: ``.param chop = 1`` in the deck. spice.compose drops a deck's own .param line for a
+  parameter that the bench sets, because ngspice takes the later line. The row reads -0.124 V at
+  tt again.
+
+Model chopper one cycle ahead
+-----------------------------
+
+- Failure: the model ran cycle 1 after a release in chopper state 1 and every later cycle in the
+  other state from clkgen. int1_transfer reads ch low in cycle 1 and high in cycle 2 (tt).
+- Cause: the model toggled at every clk rise of a running loop, the first included. clkgen's
+  toggle master takes the next state in phi2, and no phi2 comes before the first phi1.
+- Fix: the model toggles only where a transfer has happened since the halt. A test reads the
+  state of each cycle after a release from reset and after a test-mode exit.
+
+Chopper toggle error against y1
+-------------------------------
+
+- Failure: the first chopped characterisation, with one error for each d and state fitted in x,
+  put 2.6 to 6.5 mV on y1 in some cycles and gave the model 57.64 dB at tt (bench model). The
+  same parameters without the int1 errors, given to measure/model.py again, gave 82.19 dB. The
+  agreement row at tt, xin = 0.5 read 0.4395 %FS against a limit of 0.5 (``signoff sim
+  signoff/pamsd.toml modulator --corner tt --at xin=0.5``).
+- Cause: the error comes with the toggle, not the transfer. At the toggle Cs2 has just met y1 and
+  pulls it towards the reference that it held in phi2, vg1 follows through Cf1, and the pair half
+  that the input chopper takes off inn leaves with its gate charge at the displaced vg1. The error
+  follows w = y1 - vdac (-3.1 mV at w = +0.89 V, +6.3 mV at w = -0.80 V at tt). The deck's y1
+  levels are not those of the loop. Its cycle 1 (d = 1, state 0) sat at w = -0.5 V and gave
+  +2.5 mV, where the d = 1 transfers of the transistor run at xin = 0.5 sat at w = -0.05 V and
+  gave +0.4 mV.
+- Tried: int1_transfer at tt, run outside signoff with ch and chb from ideal sources in place of
+  clkgen's (1 ns edges, the falling one first, 0.5 ns apart). With the falling edge at 8, 18 and
+  32 ns after the clk rise, which is before phi1 or at its rise, the whole error of each cycle was
+  -0.22 to +0.47 mV at xin = -0.5, 0 and 0.5, of the size of the unchopped errors (-0.26 and
+  +0.08 mV at xin = 0.5). clkgen's ch and chb move 0.9 to 2.4 ns after phi1 has risen
+  (clkgen_timing, doc/clocking.rst), when Cs2 is already pulling y1.
+- Fix: int1_transfer splits each cycle's error before the toggle, and the model adds the toggle
+  error at the toggle as a quadratic in w for each state that it leaves. The agreement is then
+  within the row (doc/model.rst). The circuit itself is not fixed, and the chopped model misses
+  row sndr (doc/model.rst). Moving the toggle into the non-overlap gap before phi1 is the change
+  that the runs above point to.

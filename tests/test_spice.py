@@ -64,3 +64,16 @@ def test_compose_gives_a_bench_parameter_over_the_deck_default(tmp_path):
     assert ".param chop = 0" in lines
     assert ".param chop = 1" not in lines
     assert ".PARAM chopper = 1" in lines
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_long_record_deck_composes_in_either_mode(tmp_path, chop):
+    # the long record runs for two hours, so its deck is only composed here
+    deck = spice.compose(ROOT / "benches" / "long_record.sp", tmp_path / "header.spice", tmp_path / "cells.spice",
+                         ["int1", "pamsd"], {"chop": chop})
+    lines = deck.splitlines()
+    assert lines[3] == f".param chop = {chop}"
+    assert sum(line.startswith(".param chop") for line in lines) == 1
+    assert f".include {ROOT}/benches/sources.inc" in lines
+    assert "vchop chop_src 0 {chop*vdd}" in (ROOT / "benches" / "sources.inc").read_text().splitlines()
+    assert any(line.startswith("xdut ") and " chop " in line for line in lines)
