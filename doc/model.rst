@@ -35,6 +35,12 @@ first, then settles exponentially. The first integrator adds its transfer error,
 x = (vin - VCM) / (VREFP - VCM) for d = 0 and for d = 1 (case S1), and both outputs clip at the
 levels that the OTAs reach.
 
+Noise is added in phi2 from one seeded sequence ($dist_normal):
+
+- kT/C of each sampling capacitor, 2kT/Cs for the two phases;
+- each OTA's white input noise over its closed-loop bandwidth, v^2 = S pi/2 beta UGF;
+- each OTA's flicker noise K/f as the sum of 12 first-order Lorentzians, two a decade from 0.3 Hz.
+
 Chopper
 -------
 
@@ -48,20 +54,15 @@ the state stays 0.
 
 The transfer error of state 1 has its own coefficients (INT1_ERR_S1_Dd_Ck). A toggle adds an error
 of its own, which follows w = y1 - vdac at the end of the transfer before it, where vdac is the
-reference that Cs2 held in that phi2 (VREFP for d = 1, VREFN for d = 0). The toggle comes about
-2 ns after the rise of phi1, when Cs2 has just met y1 and pulls it towards vdac. vg1 follows y1
+reference that Cs2 held in that phi2 (VREFP for d = 1, VREFN for d = 0). The toggle comes 0.9 to
+2.4 ns after the rise of phi1 (clkgen_timing), when Cs2 has just met y1 and pulls it towards vdac. vg1 follows y1
 through Cf1 for some tens of nanoseconds, and in that time the input chopper hands the gate of
 one pair half from inn to inp and the other's back. The half that leaves takes the charge of its
-gate at the displaced vg1, and that charge stays on Cf1. In int1_transfer at tt this is -3.1 mV of
-y1 at w = +0.89 V and +6.3 mV at w = -0.80 V, against 0.1 to 0.3 mV for the transfer itself. The
-model adds INT1_TOGGLE_Sk_C0 + w (INT1_TOGGLE_Sk_C1 + w INT1_TOGGLE_Sk_C2) to y1 at a toggle out of
+gate at the displaced vg1, and that charge stays on Cf1. At tt this is -3.1 mV of y1 at
+w = +0.89 V and +6.3 mV at w = -0.80 V, against at most 0.24 mV for the transfer itself
+(``signoff sim signoff/pamsd.toml int1_transfer --corner tt --at xin=-0.5,0,0.5``). The model
+adds INT1_TOGGLE_Sk_C0 + w (INT1_TOGGLE_Sk_C1 + w INT1_TOGGLE_Sk_C2) to y1 at a toggle out of
 state k.
-
-Noise is added in phi2 from one seeded sequence ($dist_normal):
-
-- kT/C of each sampling capacitor, 2kT/Cs for the two phases;
-- each OTA's white input noise over its closed-loop bandwidth, v^2 = S pi/2 beta UGF;
-- each OTA's flicker noise K/f as the sum of 12 first-order Lorentzians, two a decade from 0.3 Hz.
 
 Characterisation
 ----------------
@@ -133,8 +134,8 @@ cycleK_y1_dac_v. A state or d that does not read within 10 % of a rail, or a mod
 states (both in the chopped mode, state 0 alone in the unchopped mode), fails the bench. Where two
 cycles share a d and a state, the later one is taken. The figures of the rows (vg_min_d0_v and the
 other cycle 3 and cycle 4 figures) keep their meaning. In the unchopped mode cycles 1 and 2 give
-the same error as cycles 4 and 3 within 0.3 uV of y1 (tt, xin = 0.5), so cycles 1 and 2 are
-representative.
+the same error as cycles 4 and 3 within 0.3 uV of y1 (``signoff sim signoff/pamsd.toml
+int1_transfer --corner tt --at xin=0.5 --at chop=0``), so cycles 1 and 2 stand for later cycles.
 
 Benches
 -------
@@ -299,7 +300,8 @@ that is not resolved by one run.
 
 The budget above predates the chopper in the model and was not run again at every corner. Run at
 tt in the chopped mode (``signoff sim signoff/pamsd.toml noise_budget --corner tt``) the bench
-completes, but every run of it is set by the second harmonic of the toggle error, not by noise.
+completes. Its floor reads 62.78 dB and its full run 63.24 dB, so every run of it is set by the
+toggle error, not by noise.
 
 Results
 -------

@@ -55,7 +55,8 @@ with junction areas and estimated wire loads. The model takes its parameters fro
 same corner, of the same netlists (doc/model.rst). The View column
 says which form the row's own block takes. The table predates the chopper of OTA1, the chopped
 mode being the normal mode now, and doc/ota1.rst gives the OTA1 rows of the chopped OTA1 in both
-chopper states. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
+chopper states. The model with the chopper misses the SNDR row in the chopped mode (60.66 dB at
+ss_cold) and meets it in the unchopped mode (81.00 dB at ff_cold), as doc/model.rst records. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
 passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
 
 | Row | Limit | Worst | Where | View |
