@@ -150,6 +150,13 @@ Benches
   the absolute difference of the two sinc2 averages in %FS (case R5), beside error_pct and
   power_uw. The transistor run is noiseless, so the model runs without noise there.
 
+Rows sndr and sndr_stretch run bench model in the chopped mode, and row sndr_unchopped runs it
+again at every corner with chop = 0, since signoff runs each value of at on its own. In the runs of
+the SNDR table under Results each took 191 to 229 s. The OTA and comparator decks, which are the
+same in both modes, took 27 to 35 s of it, the three int1_transfer runs 157 to 187 s and the model
+7 to 10 s. Sharing the decks of both modes would save about 15 % of the second run, so each run
+keeps its own.
+
 Both benches are command benches that list every cell, and each runs its own characterisation,
 because benches share no results. Each runs one single-threaded ngspice process at a time. In a mismatch sample (row dc_mismatch) the characterisation
 decks draw their own mismatch, not that of the modulator's devices, so delta_pct there compares two

@@ -239,13 +239,13 @@ module pamsd_model #(
   // clkgen's toggle takes its next state in phi2, so the first cycle after a halt stays in state 0
   // and the first toggle comes at the second phi1.
   always @(posedge clk) begin
-    real held;
+    real dac_held;  // reference that Cs2 held in the last phi2
     #1;
     if (!halt) begin
-      held = bs ? VREFP : VREFN;
+      dac_held = bs ? VREFP : VREFN;
       bs = (y2 - VCM) > CMP_VOS;
       if (CHOP && armed) begin
-        y1 = clip(y1 + int1_toggle(chopper, y1 - held), OTA1_YMIN, OTA1_YMAX);
+        y1 = clip(y1 + int1_toggle(chopper, y1 - dac_held), OTA1_YMIN, OTA1_YMAX);
         chopper = !chopper;
         track_offset(ota1_offset(chopper, flicker_held1));
       end
