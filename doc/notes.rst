@@ -332,6 +332,29 @@ Replica servo of ota1_ac latched below ground
 - Fix: 100 MOhm from vgl to VREFN in ota1_ac and in the characterisation deck ota1_char. Its pole
   near 130 Hz is far below the unity-gain frequency, and ss_hot gives 68.6 dB and 1.31 MHz again.
 
+int1_transfer without a mode
+----------------------------
+
+- Failure: ``signoff sim signoff/pamsd.toml int1_transfer --corner tt --at xin=0.5`` stopped in
+  ngspice with "Undefined parameter [chop]", so row int1_vg_min was not measured.
+- Cause: benches/sources.inc drives pin chop at {chop*vdd}. The command benches pass chop through
+  spice.compose, and the deck itself set no default.
+- Fix: ``.param chop = 1`` in the deck. spice.compose drops a deck's own .param line for a
+  parameter that the bench sets, because ngspice takes the later line. The row reads -0.124 V at
+  tt again.
+
+Model chopper one cycle ahead
+-----------------------------
+
+- Failure: the model ran cycle 1 after a release in chopper state 1 and every later cycle in the
+  other state from clkgen. int1_transfer reads ch low in cycle 1 and high in cycle 2 (tt).
+- Cause: the model toggled at every clk rise of a running loop, the first included. clkgen's
+  toggle master takes the next state in phi2, and no phi2 comes before the first phi1.
+- Fix: the model toggled only where a transfer had happened since the halt. clkgen has since
+  moved its toggle into the gap after phi1 (see the next note), so the first toggle comes in the
+  first cycle again, after the first phi1, and the model toggles after int2 has sampled y1. A test
+  reads the state of each cycle after a release from reset and after a test-mode exit.
+
 Chopper toggles move charge onto Cf1
 ------------------------------------
 
@@ -348,7 +371,10 @@ Chopper toggles move charge onto Cf1
   d. At xin = 0 the bit pattern locked to the chopper, with the same d in 49 of the 60 cycles of
   each state, so the toggles did not average out. int1_transfer, which toggles the chopper,
   read transfer errors of -5.70 and +4.98 mV at d = 0 and 1 (tt, xin = 0, schematic) against
-  about 0.17 mV unchopped.
+  about 0.17 mV unchopped. A model that took one error for each d and state, fitted in x, gave
+  57.64 dB at tt, and one that added the toggle's error as a quadratic in y1 - vdac met the
+  agreement but not row sndr. int1_transfer run with ch and chb from sources that toggled before
+  the rise of phi1 read -0.22 to +0.47 mV, of the size of the unchopped errors.
 - Fix: clkgen toggles the chopper in the gap after phi1, when int1 holds with Cs1 off vg1 and int2
   has taken its sample, so vg1 is settled when the pair halves change over. Row chop_in_gap holds
   both chopper edges between the fall of phi1 and the rise of phi2. The same schematic deck, run

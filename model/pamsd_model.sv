@@ -63,8 +63,9 @@ module pamsd_model #(
   parameter real INT1_ERR_S1_D1_C2 = INT1_ERR_D1_C2,
 
   // CHOPPER
-  // OTA1's pair and mirror change places at each clk rise while the loop runs, so their offset
-  // and flicker noise change sign. State 0 in reset, in test and with CHOP low.
+  // OTA1's pair and mirror change places in the gap after each phi1 while the loop runs, so their
+  // offset and flicker noise change sign, and each transfer runs in a new state. State 0 in reset,
+  // in test and with CHOP low.
   parameter bit CHOP = 1'b0,
 
   // RESET
@@ -221,20 +222,17 @@ module pamsd_model #(
     if (!rst_n) late1 <= 1'b0;
     else late1 <= tm;
 
-  // PHI1: strobe, chopper toggle, then sample
+  // PHI1: strobe
   always @(posedge clk) begin
     #1;
     if (!halt) begin
       bs = (y2 - VCM) > CMP_VOS;
       armed = 1'b1;
-      if (CHOP) begin
-        chopper = !chopper;
-        track_offset(ota1_offset(chopper, flicker_held1));
-      end
     end
   end
 
-  // PHI2: charge transfer in both integrators
+  // PHI2: chopper toggle, then charge transfer in both integrators
+  // int2 has taken y1 at the end of phi1, before the toggle moves it.
   always @(negedge clk) begin
     real vdac, q1, q2, vn1, vn2, flicker_sum1, flicker_sum2, target1, target2, next1, next2;
     vin_sampled = vin;
@@ -257,6 +255,7 @@ module pamsd_model #(
         vn2 = WHITE2_RMS * gauss() + flicker_sum2;
       end
 
+      if (CHOP) chopper = !chopper;
       track_offset(ota1_offset(chopper, flicker_held1));
       target1 = transfer(y1, q1, vdac, offset_held1 + vn1, CS1, CF1, OTA1_CIN, OTA1_GAIN, OTA1_Y0);
       next1 = settle(y1, target1, TAU1, OTA1_SR_RISE, OTA1_SR_FALL) + int1_error(bs, chopper, vin_sampled);
