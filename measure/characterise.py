@@ -40,6 +40,10 @@ def slew_rates(time, output, plate):
     return rise, fall
 
 
+class OutsideRamp(MeasureError):
+    """The decision holds one value over a whole comparator ramp, so the offset lies outside it."""
+
+
 def ramp_offset(time, strobe, decision, inp, inn):
     """Comparator offset, inp - inn at which the decision turns to 1, from a ramp up and down.
 
@@ -62,6 +66,8 @@ def ramp_offset(time, strobe, decision, inp, inn):
     for name, inputs, values, rising in (("up", taken[:turn + 1], bits[:turn + 1], True),
                                          ("down", taken[turn:], bits[turn:], False)):
         changes = np.flatnonzero(values[1:] != values[:-1])
+        if len(changes) == 0:
+            raise OutsideRamp(f"the decision stays {int(values[0])} on the ramp {name}")
         if len(changes) != 1:
             raise MeasureError(f"the decision changes {len(changes)} times on the ramp {name}, once expected")
         index = changes[0]
@@ -166,17 +172,23 @@ def characterise_ota(name, header, netlist, folder):
 
 
 def characterise_comparator(header, netlist, folder):
-    """The comparator's offset from a coarse ramp of 64 mV, which mismatch samples need, then a
-    fine ramp of 4 mV about it."""
-    centre = 0.0
-    for name, span, levels in (("coarse", 32e-3, 33), ("fine", 2e-3, 41)):
+    """The comparator's offset from a fine ramp of 4 mV about zero, or, where the offset lies
+    outside it as in a mismatch sample, from a coarse ramp of 64 mV and a fine ramp about its
+    centre."""
+
+    def ramp(name, centre, span, levels):
         params = {"ramp_low": centre - span, "ramp_high": centre + span, "levels": levels}
         deck = spice.compose(DECKS / "comparator_offset.sp", header, netlist, bench.CELLS, params)
         spice.run(deck, Path(folder) / f"comparator_{name}", "comparator_offset", needed=["cmp_ramp_done"])
         time, columns = read_record(Path(folder) / f"comparator_{name}" / "comparator_offset.dat",
                                     ["v(strobe)", "v(d)", "v(inp)", "v(inn)"])
-        centre = ramp_offset(time, *columns.values())
-    return {"cmp_vos": float(centre)}
+        return ramp_offset(time, *columns.values())
+
+    try:
+        return {"cmp_vos": float(ramp("fine", 0.0, 2e-3, 41))}
+    except OutsideRamp:
+        centre = ramp("coarse", 0.0, 32e-3, 33)
+        return {"cmp_vos": float(ramp("fine_centred", centre, 2e-3, 41))}
 
 
 def characterise_otas(header, netlist, folder):

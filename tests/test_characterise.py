@@ -78,9 +78,16 @@ def test_hysteresis_cancels_between_the_two_ramps():
     assert characterise.ramp_offset(*ramp(0.2e-3, hysteresis=0.3e-3)) == pytest.approx(0.2e-3, abs=0.05e-3)
 
 
-def test_offset_outside_the_ramp_fails():
-    with pytest.raises(MeasureError):
-        characterise.ramp_offset(*ramp(2e-3))
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_offset_outside_the_ramp_fails_as_outside(offset):
+    with pytest.raises(characterise.OutsideRamp):
+        characterise.ramp_offset(*ramp(offset))
+
+
+def test_chattering_decision_is_not_taken_for_an_offset_outside():
+    with pytest.raises(MeasureError) as caught:
+        characterise.ramp_offset(*ramp(0.3e-3, chatter=True))
+    assert not isinstance(caught.value, characterise.OutsideRamp)
 
 
 def test_chattering_decision_fails():
