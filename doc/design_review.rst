@@ -231,6 +231,31 @@ the reason for none, and the test or run that covers it.
        datasheet's noise table is made of those runs.
      - ``make noise-budget`` at tt, ss_hot, ss_cold and ff_cold, recorded in doc/model.rst and
        doc/datasheet.rst. tests/test_noise.py.
+   * - G2
+     - A sinc3 filter decimating by 32 has a gain of 32^3 = 32,768, so for a bitstream taken as +1
+       and -1 its output spans one code more than 16 wrapping bits hold, and 94 ones in a row give
+       the same code as 94 zeros.
+     - medium
+     - Open. It belongs to the on-chip decimation filter, which is not built yet. The filter is to
+       carry 17-bit integrators and combs, or take the mid-code off in modular arithmetic, saturate
+       its half-band output at the 20-bit limits and hold dvalid low until it has filled.
+     - None yet. The logic bench of the filter is to hold bs at 1 and then at 0 for 200 cycles
+       after reset and check the most positive and the most negative words against a reference in
+       unbounded integers.
+   * - G3
+     - clkgen's flip-flop nodes carry 2 fF of estimated wiring, the fix of a post-test latch that
+       changed state within one time step at ff_hot_lowv. A drawn clkgen extracts to only 0.3 to
+       0.7 fF on such nets, and the chopper's toggle flip-flop adds one more such latch.
+     - medium
+     - Open for the drawn clkgen, which is not built yet. The toggle flip-flop carries a 2 x 2 um
+       MIM unit on the storage node of its master and of its slave, devices that the schematic
+       lists and a layout will keep, and its master (open in phi1) and slave (open in the gap
+       after phi1) are never open together. The other flip-flops keep their estimated wiring.
+     - ``make clkgen-corners`` at tt, ss_hot, ss_cold, ff_cold and ff_hot_lowv on the schematic,
+       with 32 ch edges in 32 running cycles and none in test mode or with chop low at each
+       (doc/clocking.rst), and rows chop_edges_running, chop_edges_test, chop_edges_off, chop_held
+       and chop_in_gap at the four corners in CI. The runs on the extracted clkgen come with its
+       layout.
    * - G4
      - A budget of one source at a time over the noiseless loop cannot add up to the SNDR, because
        noise whitens the tonal quantisation noise of that loop and every one-source run counts

@@ -44,25 +44,18 @@ Noise is added in phi2 from one seeded sequence ($dist_normal):
 Chopper
 -------
 
-With CHOP set (pin chop high, the normal mode) OTA1's chopper state toggles at every clk rise of
-a running loop except the first after a halt. clkgen's toggle latch takes its next state in phi2,
-so cycle 1 after a release from reset or from test mode runs in state 0 and cycle 2 in state 1, as
-int1_transfer reads on v(ch). The state sets OTA1's input offset (OTA1_VOS in state 0, OTA1_VOS_S1
-in state 1) and the sign of its flicker noise. While int1 holds, the charge on its virtual ground
-stays, so a change of offset at a toggle moves y1 by (CF1 + OTA1_CIN) / CF1 of it. With CHOP low
-the state stays 0.
+With CHOP set (pin chop high, the normal mode) OTA1's chopper state toggles at every clk fall
+of a running loop, after int2 has taken y1 and before the transfer, as clkgen toggles it in the
+gap between phi1 and phi2. The first transfer after a release from reset or from test mode runs in
+state 1 and the second in state 0, as int1_transfer reads on v(ch). The state sets OTA1's input
+offset (OTA1_VOS in state 0, OTA1_VOS_S1 in state 1) and the sign of its flicker noise. While int1
+holds, the charge on its virtual ground stays, so a change of offset at a toggle moves y1 by
+(CF1 + OTA1_CIN) / CF1 of it. With CHOP low the state stays 0.
 
-The transfer error of state 1 has its own coefficients (INT1_ERR_S1_Dd_Ck). A toggle adds an error
-of its own, which follows w = y1 - vdac at the end of the transfer before it, where vdac is the
-reference that Cs2 held in that phi2 (VREFP for d = 1, VREFN for d = 0). The toggle comes 0.9 to
-2.4 ns after the rise of phi1 (clkgen_timing), when Cs2 has just met y1 and pulls it towards vdac. vg1 follows y1
-through Cf1 for some tens of nanoseconds, and in that time the input chopper hands the gate of
-one pair half from inn to inp and the other's back. The half that leaves takes the charge of its
-gate at the displaced vg1, and that charge stays on Cf1. At tt this is -3.1 mV of y1 at
-w = +0.89 V and +6.3 mV at w = -0.80 V, against at most 0.24 mV for the transfer itself
-(``signoff sim signoff/pamsd.toml int1_transfer --corner tt --at xin=-0.5,0,0.5``). The model
-adds INT1_TOGGLE_Sk_C0 + w (INT1_TOGGLE_Sk_C1 + w INT1_TOGGLE_Sk_C2) to y1 at a toggle out of
-state k.
+The transfer error of state 1 has its own coefficients (INT1_ERR_S1_Dd_Ck). Each is the whole
+error of a cycle, which holds the toggle in the gap before the transfer. A toggle at the rise of
+phi1 moved the charge on Cf1 by up to 6 mV a cycle, because Cs2 kicked y1 and vg1 at that moment
+(doc/notes.rst), and in the gap it no longer does.
 
 Characterisation
 ----------------
@@ -108,26 +101,22 @@ fails, or a figure that is missing, not finite or outside its physical range, fa
        two switching points
    * - INT1_ERR_Dd_Ck, INT1_ERR_S1_Dd_Ck
      - int1_transfer
-     - the error of the d = 0 and d = 1 transfer in state 0 and in state 1 at each xin, fitted in x
-       (three points in the model bench, the row's own xin in the modulator bench); the unchopped
-       mode fits state 0 alone, from the whole error of cycles 3 and 4
-   * - INT1_TOGGLE_Sk_Cn
-     - int1_transfer
-     - the error of each toggle out of state k against w, fitted over every point of the runs
-       (six in the model bench, two in the modulator bench); chopped mode only
+     - the whole error of the d = 0 and d = 1 cycle in state 0 and in state 1 at each xin, fitted
+       in x (three points in the model bench, the row's own xin in the modulator bench); the
+       unchopped mode fits state 0 alone, from cycles 3 and 4
    * - Y1_RESET, Y2_RESET, T_SETTLE
      - int1_transfer
      - y1 and y2 just before the first strobe after the release, and the phi2e high time
 
 int1_transfer forces d = 1, 0, 0, 1 in cycles 1 to 4 after the release. In the chopped mode these
-run in states 0, 1, 0, 1, so the four cycles hold each d in each state and the deck needs no more
-cycles. It reads the state and d of each cycle on v(ch) and v(d) in the middle of its phi2, and
+transfer in states 1, 0, 1, 0, so the four cycles hold each d in each state and the deck needs no
+more cycles. It reads the state and d of each cycle on v(ch) and v(d) in the middle of its phi2, and
 splits the error of each cycle 3 ns before the next rise of phi1:
 
 - the phi2 part, from late in the cycle's phi1 to that point, less the ideal Cs1/Cf1 (vin - vdac)
-  and the Cs1/Cf1 (vg1 - VREFN) term, which is the transfer's own error;
-- the phi1 part, from that point to late in the next phi1, which holds the toggle;
-- w, y1 at that point less vdac.
+  and the Cs1/Cf1 (vg1 - VREFN) term, which holds the toggle and the transfer;
+- the phi1 part, from that point to late in the next phi1, which holds the kick of Cs2 on y1;
+- w, y1 at that point less vdac, printed for a look at the errors.
 
 It prints them as cycleK_d, cycleK_ch, cycleK_phi2_error_mv, cycleK_phi1_error_mv and
 cycleK_y1_dac_v. A state or d that does not read within 10 % of a rail, or a mode without its
@@ -150,12 +139,11 @@ Benches
   the absolute difference of the two sinc2 averages in %FS (case R5), beside error_pct and
   power_uw. The transistor run is noiseless, so the model runs without noise there.
 
-Rows sndr and sndr_stretch run bench model in the chopped mode, and row sndr_unchopped runs it
-again at every corner with chop = 0, since signoff runs each value of at on its own. In the runs of
-the SNDR table under Results each took 191 to 229 s. The OTA and comparator decks, which are the
-same in both modes, took 27 to 35 s of it, the three int1_transfer runs 157 to 187 s and the model
-7 to 10 s. Sharing the decks of both modes would save about 15 % of the second run, so each run
-keeps its own.
+Rows sndr and sndr_stretch read sndr_db of bench model in the chopped mode, and row
+sndr_unchopped reads sndr_unchopped_db of the same run, which adds three int1_transfer runs with
+the chopper held in state 0 and a second model run, and shares the OTA and comparator decks. Run
+apart, each mode took 191 to 229 s, of which the OTA and comparator decks took 27 to 35 s, the
+three int1_transfer runs 157 to 187 s and the model 7 to 10 s.
 
 Both benches are command benches that list every cell, and each runs its own characterisation,
 because benches share no results. Each runs one single-threaded ngspice process at a time. In a mismatch sample (row dc_mismatch) the characterisation
