@@ -79,6 +79,43 @@ Pins
      - out
      - serial count, MSB first, changes after the clk rise
 
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - rst_n
+     - test
+     - chop
+     - Operation
+   * - chopped conversion (normal)
+     - high
+     - low
+     - high
+     - The loop converts vin to bs. OTA1's pair and mirror change places in the gap after every
+       phi1, so its offset and flicker noise move to half the sampling rate.
+   * - unchopped conversion
+     - high
+     - low
+     - low
+     - The loop converts with OTA1's chopper held in state 0.
+   * - test
+     - high
+     - high
+     - either
+     - OTA1 follows vin onto aout, every phase is held and the chopper is in state 0. The cycle
+       after test falls resets both integrators to VCM.
+   * - reset
+     - low
+     - either
+     - either
+     - Both integrators follow VCM, and the chopper is in state 0.
+
+test and chop are taken at a clk fall. Every row of the results table is judged in the chopped
+mode. The unchopped mode keeps its own row on the model's SNDR at every corner.
+
 Operating conditions
 --------------------
 

@@ -304,7 +304,7 @@ Results
 See the results table of doc/datasheet.rst for the figures of the last sign-off run, and its noise
 table for the budget above. The figures below come from the model with the chopper, in both modes.
 
-.. list-table:: SNDR of bench model, dB (``signoff sim signoff/pamsd.toml model --corner tt,ss_hot,ss_cold,ff_cold --at chop=0,1 --samples 0``)
+.. list-table:: SNDR of bench model, dB (``signoff sim signoff/pamsd.toml model --corner tt,ss_hot,ss_cold,ff_cold``, chopper toggled in the gap after phi1)
    :header-rows: 1
 
    * - Mode
@@ -312,23 +312,21 @@ table for the budget above. The figures below come from the model with the chopp
      - ss_hot
      - ss_cold
      - ff_cold
-   * - chopped (chop = 1, rows sndr and sndr_stretch)
-     - 63.24
-     - 64.17
-     - 60.66
-     - 63.14
-   * - unchopped (chop = 0, row sndr_unchopped)
-     - 81.99
-     - 82.22
+   * - chopped (sndr_db, rows sndr and sndr_stretch)
+     - 82.57
+     - 81.08
      - 81.41
-     - 81.00
+     - 81.94
+   * - unchopped (sndr_unchopped_db, row sndr_unchopped)
+     - 80.90
+     - 81.78
+     - 80.83
+     - 80.60
 
-- The unchopped mode meets 78 dB at every corner, and 81 dB too. The noise budget's full run
-  (80.63 to 81.85 dB) was made before OTA1 had a chopper.
-- The chopped mode misses row sndr at every corner. The stretch row, second attempt, is missed
-  too, so no row at 82 dB is added.
-- The loss is the toggle error. The parameters of the tt run, given to measure/model.py again,
-  give 82.01 dB with the toggle error left out and 82.19 dB with every int1 error left out. Its
-  term in w alone gives 67.14 dB, since the part in y1 leaks the first integrator by about 0.5 %
-  a cycle and the in-band quantisation noise rises. Its term in w squared alone gives 65.84 dB,
-  with the second harmonic at -66.0 dBc.
+- Both modes meet 78 dB at every corner. The chopped mode meets the stretch row at every corner
+  too, at its second attempt, with 0.08 dB to spare at ss_hot. It misses 82 dB at ss_hot, ss_cold
+  and ff_cold, so no row at 82 dB is added.
+- The chopped mode gains 1.7 and 1.3 dB at tt and ff_cold and 0.6 dB at ss_cold, and loses 0.7 dB at
+  ss_hot. The seed spread of the dithered floor at these corners is 0.6 to 1.7 dB (noise budget),
+  so the single seed of the bench resolves no gain smaller than that.
+- With the chopper toggled at the rise of phi1, the chopped mode gave 60.66 to 64.17 dB (doc/notes.rst).

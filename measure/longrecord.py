@@ -60,10 +60,17 @@ def cycle_table(time, columns, cycle_starts, bits):
     """One row a cycle: the bit, the integrator outputs at the strobe, the extremes inside the
     cycle, and the select lines in the middle of phi2."""
     count = bits.size
-    if cycle_starts.size < count + 1:
-        raise MeasureError(f"only {cycle_starts.size - 1} whole cycles, {count} needed")
+    if cycle_starts.size < count:
+        raise MeasureError(f"only {cycle_starts.size} cycles, {count} needed")
     starts = cycle_starts[:count]
-    stops = cycle_starts[1:count + 1]
+    # The record may end at the clk rise that closes the last cycle, which is then not seen.
+    if cycle_starts.size > count:
+        stops = cycle_starts[1:count + 1]
+    else:
+        period = float(np.median(np.diff(starts))) if count > 1 else 0.0
+        if count < 2 or time[-1] - starts[-1] < 0.99 * period:
+            raise MeasureError(f"the record ends inside cycle {count}")
+        stops = np.append(starts[1:], time[-1])
     first = np.searchsorted(time, starts)
     last = np.searchsorted(time, stops)
     if np.any(last <= first):

@@ -128,3 +128,31 @@ def test_a_bs_that_never_moves_fails():
     time, columns = bs_record(())
     with pytest.raises(MeasureError, match="never moves"):
         longrecord.decision_delay_max(time, columns, np.array([1e-6, 3e-6]), 1.8)
+
+
+# CYCLES OF THE RECORD
+def clocked_record(cycles, end):
+    """Three cycles of 1 us from t = 1 us, with a level that counts the cycles, ending at end."""
+    time = np.linspace(0, end, int(round(end / 1e-8)) + 1)
+    columns = {name: np.floor(time / 1e-6) for name in ("v(xdut.y1)", "v(xdut.y2)", "v(xdut.vg1)",
+                                                        "v(xdut.vg2)", "v(xdut.selp)", "v(xdut.seln)")}
+    return time, columns, np.array([1e-6 * (k + 1) for k in range(cycles)])
+
+
+def test_last_cycle_may_end_at_the_end_of_the_record():
+    time, columns, starts = clocked_record(3, 4e-6)
+    table = longrecord.cycle_table(time, columns, starts, np.array([1, 0, 1]))
+    assert list(table["vg1_min_v"]) == [1.0, 2.0, 3.0]
+    assert list(table["y1_max_v"]) == [1.0, 2.0, 3.0]
+
+
+def test_a_record_that_ends_inside_the_last_cycle_fails():
+    time, columns, starts = clocked_record(3, 3.5e-6)
+    with pytest.raises(MeasureError, match="ends inside cycle 3"):
+        longrecord.cycle_table(time, columns, starts, np.array([1, 0, 1]))
+
+
+def test_too_few_cycles_fail():
+    time, columns, starts = clocked_record(2, 4e-6)
+    with pytest.raises(MeasureError, match="only 2 cycles"):
+        longrecord.cycle_table(time, columns, starts, np.array([1, 0, 1]))

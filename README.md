@@ -25,6 +25,19 @@ tester.
  In reset, and for one cycle after test, each OTA follows VCM with its Cf plate parked on VREFN.
 ```
 
+## Modes
+
+| Mode | rst_n | test | chop | What runs |
+|---|---|---|---|---|
+| Chopped conversion, the normal mode | high | low | high | The loop converts vin to bs. OTA1's chopper swaps its pair and mirror in the gap after every phi1, so its offset and flicker noise leave the band. |
+| Unchopped conversion | high | low | low | The loop converts with the chopper held in state 0. |
+| Test | high | high | either | OTA1 follows vin onto aout through 20 kOhm, every phase is held and the chopper is in state 0. The cycle after test falls resets both integrators to VCM. |
+| Reset | low | either | either | Both integrators follow VCM and the chopper is in state 0. |
+
+test and chop are taken at a clk fall. Every row of the specification and of the project is
+judged in the chopped mode. The unchopped mode has its own row on the model's SNDR at every corner
+(sndr_unchopped), and `make modulator-unchopped` runs it on transistors at tt with xin = 0.
+
 Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po, in circuits/. The datasheet is doc/datasheet.rst. The design notes are in doc/: the
 loop model and its characterisation in doc/model.rst, the OTAs and their compensation in
