@@ -332,7 +332,7 @@ The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.0
 nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
 draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
 
-.. list-table:: Noise budget of the model at each corner (``make noise-budget`` on 2026-12-26, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
+.. list-table:: Noise budget of the model at each corner, chopped mode (``make noise-budget`` on 2026-12-26, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
    :header-rows: 1
 
    * - Corner
@@ -347,59 +347,63 @@ draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.
      - SNDR of the sum less SNDR of every source, dB
      - floor seed spread, dB
    * - tt
-     - 81.54
-     - 83.31
-     - 9.67
-     - 6.20
-     - 5.13
-     - -3.78
-     - 12.00
-     - 11.84
-     - -0.12
-     - 1.28
-   * - ss_hot
-     - 81.85
-     - 83.38
-     - 9.59
-     - 6.45
-     - 3.99
-     - -3.35
-     - 11.76
-     - 11.43
-     - -0.24
+     - 82.57
+     - 83.16
+     - 9.83
+     - 3.69
+     - -4.32
+     - +3.36
+     - 10.14
+     - 10.52
+     - +0.32
      - 0.60
+   * - ss_hot
+     - 81.08
+     - 83.70
+     - 9.24
+     - 7.07
+     - +0.38
+     - +1.73
+     - 11.77
+     - 12.49
+     - +0.52
+     - 0.95
    * - ss_cold
-     - 80.63
-     - 83.48
-     - 9.47
-     - 5.45
-     - 5.24
-     - +2.46
-     - 12.37
-     - 13.15
-     - +0.54
-     - 1.70
+     - 81.41
+     - 83.28
+     - 9.70
+     - 4.15
+     - -2.99
+     - -2.67
+     - 9.76
+     - 12.03
+     - +1.82
+     - 0.49
    * - ff_cold
-     - 81.18
-     - 83.33
-     - 9.64
-     - 4.10
-     - 4.80
-     - -3.84
-     - 10.86
-     - 12.35
-     - +1.11
-     - 1.24
+     - 81.94
+     - 83.39
+     - 9.57
+     - 8.62
+     - +4.98
+     - +4.72
+     - 14.60
+     - 11.31
+     - -2.22
+     - 0.82
 
 The floor is the model with only the kT/C of the sampling capacitors on. Each source is given as
 the rms that it adds in quadrature over the floor, from the SNDR of the floor with that source
 back on. The run with every source on is the run of row sndr, and its SNDR is the same figure. The
 floor seed spread is the largest less the smallest SNDR of the floor at seeds 7, 11, 29 and 101,
-which is the tolerance of the comparison of the sum with the full run. OTA2's share is smaller
-than that spread, so its sign means nothing. The model has no comparator noise. doc/model.rst
-gives the method and every figure of the runs.
+which is the tolerance of the comparison of the sum with the full run. The model has no comparator
+noise. doc/model.rst gives the method and every figure of the runs.
 
-The stretch row of 81 dB is missed at ss_cold by 0.37 dB and stays listed in signoff/pending.
+The chopper moves OTA1's flicker noise out of the band, and its increment (-4.3 to +5.0 uV) is now
+as scattered as OTA2's, so neither is resolved by one seed. The quadrature sum then misses the full
+run by more than the floor's seed spread at ss_cold (+1.82 dB against 0.49 dB) and ff_cold
+(-2.22 dB against 0.82 dB), so in the chopped mode the budget holds to about 2 dB only. Before the
+chopper it held within the spread at every corner, with OTA1's flicker noise at 4.0 to 5.2 uV
+(doc/model.rst).
 
 Plots
 -----

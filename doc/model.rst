@@ -293,10 +293,69 @@ that is not resolved by one run.
   or -0.24 to +1.11 dB in SNDR. At every corner this is within the floor's seed spread at that
   corner, so the budget adds up to the full run within what the seed alone moves.
 
-The budget above predates the chopper in the model and was not run again at every corner. Run at
-tt in the chopped mode (``signoff sim signoff/pamsd.toml noise_budget --corner tt``) the bench
-completes. Its floor reads 62.78 dB and its full run 63.24 dB, so every run of it is set by the
-toggle error, not by noise.
+The budget above was run before the model had a chopper. ``make noise-budget`` run again in the
+chopped mode, with the chopper toggled in the gap after phi1, gave the table below (uV, input
+referred, seed 7). The full runs are those of row sndr.
+
+.. list-table:: Noise budget in the chopped mode (``make noise-budget`` on 2026-12-26)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR of the floor, dB
+     - 83.16
+     - 83.70
+     - 83.28
+     - 83.39
+   * - SNDR with every source, dB
+     - 82.57
+     - 81.08
+     - 81.41
+     - 81.94
+   * - OTA1 white
+     - 3.69
+     - 7.07
+     - 4.15
+     - 8.62
+   * - OTA1 flicker
+     - -4.32
+     - +0.38
+     - -2.99
+     - +4.98
+   * - OTA2
+     - +3.36
+     - +1.73
+     - -2.67
+     - +4.72
+   * - quadrature sum over the floor
+     - 10.14
+     - 11.77
+     - 9.76
+     - 14.60
+   * - every source
+     - 10.52
+     - 12.49
+     - 12.03
+     - 11.31
+   * - SNDR of the sum less SNDR of every source, dB
+     - +0.32
+     - +0.52
+     - +1.82
+     - -2.22
+   * - floor seed spread, dB
+     - 0.60
+     - 0.95
+     - 0.49
+     - 0.82
+
+- OTA1's flicker increment falls from 4.0 to 5.2 uV to a scatter of -4.3 to +5.0 uV, as large as
+  OTA2's, so the chopper has taken it out of the band to within what one seed resolves.
+- The sum misses the full run by more than the floor's seed spread at ss_cold and ff_cold. With the
+  flicker term gone, the increments are of the size of the seed scatter, and the budget holds to
+  about 2 dB in the chopped mode.
 
 Results
 -------
