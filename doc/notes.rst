@@ -381,3 +381,14 @@ Chopper toggles move charge onto Cf1
   again with the new clkgen, reads +0.12 and +0.15 mV, and on the extracted int1 the transfer
   errors are -0.02 to +0.56 mV at tt and ss_cold over xin = -0.5 to +0.5 (``signoff sim
   signoff/pamsd.toml int1_transfer --corner tt,ss_cold --at xin=-0.5,0,0.5 --at chop=1``).
+
+Long record without its last clk rise
+-------------------------------------
+
+- Failure: bench long_record printed no figure at any corner. Each record of 4,360 cycles had run
+  for about three hours, and the measurement stopped with "only 4359 whole cycles, 4360 needed".
+- Cause: the record ends at (cycles + 3) tclk, the end of the last cycle, and the clk rise that
+  would close that cycle falls at the record's last point, where no crossing is seen. The table of
+  cycles asked for one start more than the bits.
+- Fix: the end of the record closes the last cycle when it lies at least 0.99 of a period after
+  its start, and a record that ends sooner fails. The saved records were measured again with it.

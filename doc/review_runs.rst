@@ -977,6 +977,89 @@ every exit is within 0.15 %FS of the input (row test_exit, within 1 %FS at tt, m
 The drawn int1 recovers as the schematic does, with the same errors, and its strays hold vg1 at
 -0.23 to -0.25 V while the input is over range, against -0.28 to -0.30 V on the schematic.
 
+Long records (F13)
+------------------
+
+``make long-records`` runs bench long_record at the four corners: 4,360 cycles of the whole
+circuit from reset, int1 extracted and no noise, with a -6 dBFS 250 Hz sine that starts so that
+cycle k samples it at (k - 1) tclk, as the model does. The bench saves y1, vg1, y2, vg2, selp,
+seln, phi1, phi2, bs, clk, rst_n and the sources, and writes a table of the cycles (cycles.csv).
+It then characterises the blocks at the corner, runs the model without noise on the same input
+and compares the two on 4,096 points after 264 cycles (Hann window, the sine in bin 4, signal in
+bins 2 to 6 and noise in bins 7 to 16, up to 1 kHz) and by their 32-cycle sinc3 averages. Each
+record takes about three hours on one core.
+
+The runs below were made with the circuit before OTA1's chopper (commit of the long-record bench),
+with KLU, the solver of every transient deck. The bench's own measurement then stopped at the last
+cycle, whose closing clk rise the record does not reach, and printed nothing. That is fixed in
+measure/longrecord.py (tests/test_longrecord.py). The saved records were measured with the fixed
+code, and the model was characterised from the same run folders with the code of the same commit.
+
+.. list-table:: Long records against the model, no noise (``make long-records``, records measured again as above)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR, transistors, dB
+     - 85.58
+     - 88.41
+     - 80.57
+     - 82.54
+   * - SNDR, model, dB
+     - 88.41
+     - 80.57
+     - 84.17
+     - 83.54
+   * - largest difference of the sinc3 averages, %FS
+     - 0.110
+     - 0.146
+     - 0.146
+     - 0.159
+   * - at cycle
+     - 4207
+     - 719
+     - 3951
+     - 3407
+   * - median difference of the sinc3 averages, %FS
+     - 0.037
+     - 0.037
+     - 0.031
+     - 0.031
+   * - lowest vg1 after 32 cycles, V
+     - -0.126
+     - -0.103
+     - -0.129
+     - -0.144
+   * - lowest vg2 after 32 cycles, V
+     - -0.088
+     - -0.073
+     - -0.109
+     - -0.107
+   * - y1 range, V
+     - 0.210 to 1.463
+     - 0.197 to 1.476
+     - 0.196 to 1.446
+     - 0.198 to 1.485
+   * - phi2 phases selecting the wrong reference
+     - 0
+     - 0
+     - 0
+     - 0
+   * - longest decision after a clk rise, us
+     - 0.063
+     - 0.072
+     - 0.149
+     - 1.111
+
+No record holds an isolated error. Every sinc3 average agrees with the model's within 0.16 %FS,
+where the ss_cold record of the review had one 0.6 %FS off near cycle 1,700 and 51.4 dB. Without
+noise each SNDR is set by the tones of the loop, and a small change of any parameter moves them,
+so the transistors and the model differ by -7.8 to +3.6 dB in SNDR while their averages agree.
+The decision of 1.11 us at ff_cold is one cycle with y2 close to the threshold, still inside phi1.
+
 Sign-off run time (F7)
 ----------------------
 
