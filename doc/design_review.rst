@@ -231,6 +231,22 @@ the reason for none, and the test or run that covers it.
        datasheet's noise table is made of those runs.
      - ``make noise-budget`` at tt, ss_hot, ss_cold and ff_cold, recorded in doc/model.rst and
        doc/datasheet.rst. tests/test_noise.py.
+   * - F13
+     - A 4,360-cycle transient at ss_cold (int1 extracted, no noise) with a -6 dBFS 250 Hz sine
+       from reset gave 51.4 dB against 81.4 dB for the model, with one 32-cycle sinc3 average near
+       cycle 1,700 standing 0.6 %FS off the model's.
+     - high
+     - Not reproduced, so no cause was found and nothing was mended. Bench long_record saves the
+       integrator nodes, the select lines and the decisions, and ``make long-records`` runs it at
+       the four corners. On the circuit before the chopper, with KLU as in every transient deck,
+       it gave 80.57 dB at ss_cold, and 82.54 to 88.41 dB at the other corners, with every sinc3
+       average within 0.16 %FS of the model's, no phase selecting the wrong reference and every
+       decision inside phi1. The same record at ss_cold with the default sparse solver, the
+       setting of the review, gave 84.55 dB and 0.12 %FS. Its bits first differ from the KLU
+       record at cycle 197 and in 382 cycles in all, which is the loop's own sensitivity to small
+       differences, not an event.
+     - ``make long-records`` (doc/review_runs.rst). The chopped circuit has not had a long record
+       yet.
    * - G2
      - A sinc3 filter decimating by 32 has a gain of 32^3 = 32,768, so for a bitstream taken as +1
        and -1 its output spans one code more than 16 wrapping bits hold, and 94 ones in a row give

@@ -392,3 +392,14 @@ Long record without its last clk rise
   cycles asked for one start more than the bits.
 - Fix: the end of the record closes the last cycle when it lies at least 0.99 of a period after
   its start, and a record that ends sooner fails. The saved records were measured again with it.
+
+Long-record event at ss_cold not reproduced
+-------------------------------------------
+
+- Failure: a 4,360-cycle record of the whole circuit at ss_cold, made in review, gave 51.4 dB
+  against 81.4 dB for the model, with one sinc3 average 0.6 %FS off near cycle 1,700.
+- Cause: not found. The same kind of record at ss_cold on the same circuit gave 80.57 dB with KLU
+  and 84.55 dB with the default sparse solver, each within 0.16 %FS of the model in every sinc3
+  average, with no wrong select and every decision inside phi1 (doc/review_runs.rst).
+- Fix: none. ``make long-records`` keeps the record at the four corners with its table of cycles,
+  so an event can be looked at where it happens.

@@ -1054,6 +1054,12 @@ code, and the model was characterised from the same run folders with the code of
      - 0.149
      - 1.111
 
+The ss_cold record was run a second time with ngspice's default sparse solver, the setting of the
+review, outside signoff on the same composed deck without ``.option klu``. It gave 84.55 dB against
+the model's 84.17 dB, a largest sinc3 difference of 0.122 %FS at cycle 1,903, vg1 at -0.129 V at
+lowest and no wrong select. Its bits first differ from the KLU record at cycle 197, and in 382 of
+the 4,360 cycles in all.
+
 No record holds an isolated error. Every sinc3 average agrees with the model's within 0.16 %FS,
 where the ss_cold record of the review had one 0.6 %FS off near cycle 1,700 and 51.4 dB. Without
 noise each SNDR is set by the tones of the loop, and a small change of any parameter moves them,

@@ -150,7 +150,7 @@ The stretch SNDR row, missed at ss_cold, gates nothing and stays printed from si
 Longer runs outside CI are make targets, whose results are recorded in doc/: `make ota-corners`,
 `ota-crossings`, `ota-follower-op`, `ota-noise`, `bias-op`, `clkgen-corners`,
 `comparator-corners`, `comparator-levels`, `dacsel-corners`, `switch-ron`, `int1-transfer`,
-`modulator-mismatch`, `modulator-unchopped` and `noise-budget`, with `test-exit`, `overrange`, `block-crossings` and `modulator-crossings`
+`modulator-mismatch`, `modulator-unchopped`, `noise-budget` and `long-records`, with `test-exit`, `overrange`, `block-crossings` and `modulator-crossings`
 for the review findings, `layout-png` for the picture above, `datasheet-plots` for the plots of
 the datasheet from the last sign-off run, and `logic` and `flow` for the test logic's testbenches
 and its OpenROAD run. The crossing targets also run at
