@@ -403,3 +403,15 @@ Long-record event at ss_cold not reproduced
   average, with no wrong select and every decision inside phi1 (doc/review_runs.rst).
 - Fix: none. ``make long-records`` keeps the record at the four corners with its table of cycles,
   so an event can be looked at where it happens.
+
+Chopped mismatch sample off by 1.9 %FS
+--------------------------------------
+
+- Failure: ``make modulator-mismatch`` at ss_cold and xin = +0.5 read -1.904 %FS for chopped
+  sample 5, beyond the 1 %FS of row dc_mismatch, while its other five chopped samples read +0.098
+  to +0.195 %FS and the same sample unchopped read +0.195 %FS. The model, with that sample's own
+  block runs, read +0.146 %FS.
+- Cause: not known. The sample's OTA1 offset is -0.19 mV in state 0 and -0.44 mV in state 1, and
+  its OTA2 and comparator offsets are 3.4 and 4.6 mV. Its bits part from the model's at cycle 2,
+  and near cycle 75 the loop leaves its pattern for about ten cycles, with vg2 down to -0.152 V.
+- Fix: none yet. Row dc_mismatch in CI runs samples 1 to 3, which hold in both modes.

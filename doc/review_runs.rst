@@ -142,8 +142,44 @@ scripts/mismatch_table.py then reads row dc_mismatch from values.csv and writes 
 by side, one line a sample, with the mean and the worst of each, to build/modulator-mismatch.rst.
 It fails on a missing or garbled file, a sample without chop, or a mode short of samples.
 
-The new form has not been run yet. Its table step was run on the hand-made
-tests/cases/mismatch_values.csv, which tests/test_mismatch_table.py also checks.
+.. list-table:: Sinc2 average error at ss_cold, xin = +0.5, %FS (``make modulator-mismatch`` on 2026-12-26, chopper toggled in the gap after phi1)
+   :header-rows: 1
+
+   * - Sample
+     - chop = 1
+     - chop = 0
+   * - 1
+     - +0.146
+     - -0.098
+   * - 2
+     - +0.195
+     - +0.195
+   * - 3
+     - +0.146
+     - -0.244
+   * - 4
+     - +0.146
+     - +0.244
+   * - 5
+     - -1.904
+     - +0.195
+   * - 6
+     - +0.098
+     - +0.244
+   * - mean
+     - -0.195
+     - +0.090
+   * - worst
+     - -1.904
+     - -0.244
+
+The nominal runs gave +0.146 %FS chopped and 0.000 %FS unchopped, and 20.0 to 21.1 uW over every
+run. Chopped sample 5 misses the 1 %FS of row dc_mismatch, and the model, given that sample's own
+block runs, reads +0.146 %FS there (delta_pct 2.05 %FS), so the model does not hold what moves it.
+Its bits part from the model's at cycle 2, and near cycle 75 the loop falls out of its pattern for
+about ten cycles (three 0s, then eight 1s), with vg2 at -0.152 V against -0.048 V in the nominal
+run. The same sample unchopped reads +0.195 %FS. The cause is not known yet (doc/notes.rst). Row
+dc_mismatch in CI runs samples 1 to 3, which hold in both modes.
 
 Corner crossings
 ----------------
