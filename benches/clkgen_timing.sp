@@ -2,7 +2,7 @@ clkgen phases, non-overlap, reset and test gating, chopper phase, supply current
 .param tclk = 3.90625u
 
 * SUPPLY AND INPUTS
-* rst_n rises in the clk high phase of cycle 2, test is high from cycle 8.25 to 11.25, and rst_n
+* rst_n rises in the clk high phase of cycle 2, test is high from cycle 9.25 to 12.25, and rst_n
 * falls again at 14.1 cycles, inside the first phi1 after the post-test reset cycle, to show the
 * asynchronous clear. rst_n rises again at 16.25 cycles for 32 counted cycles of the chopper,
 * and chop, high from the start, falls at 50.25 cycles.
@@ -12,7 +12,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk + 5n} {vdd} {14.1*tclk} {vdd} {14.1*tclk + 5n} 0
 + {16.25*tclk} 0 {16.25*tclk + 5n} {vdd})
 rrst rst_src rst_n 50
-vtest test_src 0 pwl(0 0 {8.25*tclk} 0 {8.25*tclk + 5n} {vdd} {11.25*tclk} {vdd} {11.25*tclk + 5n} 0)
+vtest test_src 0 pwl(0 0 {9.25*tclk} 0 {9.25*tclk + 5n} {vdd} {12.25*tclk} {vdd} {12.25*tclk + 5n} 0)
 rtest test_src test 50
 vchop chop_src 0 pwl(0 {vdd} {50.25*tclk} {vdd} {50.25*tclk + 5n} 0)
 rchop chop_src chop 50
@@ -60,15 +60,15 @@ let t_low5 = 5.75*tclk
 let t_release = 2.25*tclk
 let t_armed = 2.75*tclk
 let t_first = 3*tclk
-let t_normal = 6.75*tclk
-let t_last = 7.75*tclk
-let t_test = 8.5*tclk + 50e-9
-let t_test_end = 11.5*tclk
-let t_resume = 11.25*tclk
-let t_post = 11.5*tclk + 50e-9
-let t_post_end = 12.5*tclk
-let t_resume_clk = 12.75*tclk
-let t_stop = 12.9*tclk
+let t_normal = 7.75*tclk
+let t_last = 8.75*tclk
+let t_test = 9.5*tclk + 50e-9
+let t_test_end = 12.5*tclk
+let t_resume = 12.25*tclk
+let t_post = 12.5*tclk + 50e-9
+let t_post_end = 13.5*tclk
+let t_resume_clk = 13.75*tclk
+let t_stop = 13.9*tclk
 let t_clear = 14.1*tclk + 50e-9
 let t_end = 16*tclk
 let t_power = 4*tclk
@@ -158,10 +158,10 @@ meas tran rb_prst when v(prst)=$&half fall=1 td=$&t_post
 meas tran rb_prstb when v(prstb)=$&half rise=1 td=$&t_post
 meas tran rb_crst when v(crst)=$&half fall=1 td=$&t_post
 meas tran rb_nref when v(nref)=$&half rise=1 td=$&t_post
-let t_test_fall = 11.4*tclk
+let t_test_fall = 12.4*tclk
 meas tran rb_clk when v(clk)=$&half fall=1 td=$&t_test_fall
 * test entry: VREFN leaves the OTA1 input before vin is connected
-let t_entry = 8.3*tclk
+let t_entry = 9.3*tclk
 meas tran te_nref when v(nref)=$&half fall=1 td=$&t_entry
 meas tran te_tm when v(tm)=$&half rise=1 td=$&t_entry
 

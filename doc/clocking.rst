@@ -98,7 +98,7 @@ Results
 ~~~~~~~
 
 Bench clkgen_timing drives clk through 50 Ohm with 5 ns edges and loads each output as listed above.
-rst_n rises at 2.25 cycles, test is high from 8.25 to 11.25 cycles, and rst_n falls again at
+rst_n rises at 2.25 cycles, test is high from 9.25 to 12.25 cycles, and rst_n falls again at
 14.1 cycles, inside a phi1. A second transient repeats the first 3.5 cycles with every node
 starting at 0 V (uic), as after an operating point that failed. Times are at vdd/2 and edges are
 10 to 90 %. All figures are from the schematic.
@@ -240,8 +240,8 @@ chb = BUF(NOR(state, ch)), so each output rises only after the other has fallen.
 clkgen_timing drives chop high through 50 Ohm from the start and low from 50.25 cycles. rst_n
 rises again at 16.25 cycles after the asynchronous clear, and the run lasts 54 cycles. An edge of ch
 is a crossing of vdd/2. The window of the test-mode figures opens 50 ns after the clk fall that
-takes test (8.5 cycles), once the clear has brought ch down from the state 1 in which test mode
-finds it, and closes at the end of the reset cycle after test (12.5 cycles).
+takes test (9.5 cycles), once the clear has brought ch down from the state 1 in which test mode
+finds it, and closes at the end of the reset cycle after test (13.5 cycles).
 
 Five rows of signoff/pamsd.toml hold the chopper phase at every corner. The counts are exact,
 because a lost or extra toggle leaves OTA1's offset unchopped for a cycle. The held level is
@@ -372,11 +372,14 @@ The least margin is the fall of the first output after the fall of phi1, 0.72 ns
 the rise of phi2 follows the last edge by 13.7 ns or more.
 
 The planted fault tests/faults/clkgen_chop_clear_run.patch takes run, the sampled rst_n, into
-chop_clear in place of enable. Test mode then keeps the state 1 in which it finds the chopper, and
-ch stays at vdd through test mode and the cycle after it. Row chop_held catches it at every corner
-(1800, 1700, 1700 and 1900 mV at tt, ss_hot, ss_cold and ff_cold, ``signoff sim
-signoff/pamsd.toml clkgen_timing`` on a patched copy). The three edge counts still hold, because
-every phase that clocks the toggle is held in test mode, so only the held level shows this fault.
+chop_clear in place of enable. Test mode then keeps the state in which it finds the chopper. The
+bench takes test at 9.5 cycles, after seven toggles, so that state is 1 and ch stays at vdd through
+test mode and the cycle after it. Row chop_held catches it at every corner (1800, 1700, 1700 and
+1900 mV at tt, ss_hot, ss_cold and ff_cold, ``signoff sim signoff/pamsd.toml clkgen_timing`` on a
+patched copy), and the unpatched bench meets the five rows at the same corners. The three edge
+counts still hold, because every phase that clocks the toggle is held in test mode, so only the
+held level shows this fault. With test taken at 8.5 cycles, after six toggles, the fault found
+state 0 and the CI run of 2026-12-26 did not catch it.
 
 The table under Results keeps the runs without the chopper. Against the same bench and corner
 without it (tt, run once outside signoff on the earlier clkgen), the chopper phase and its 30 fF

@@ -6,8 +6,9 @@ requirements and the plan by reading and hand calculation. A second review of th
 specification, also by reading, added cases S1 to S4. A review of the first whole circuit, from its
 netlists and waveforms, added F1 to F5, and a reading of the updated plan added F6 to F9. A review
 of the second landing, from its netlists, run folders and a CI run, added F10 to F13, and a reading
-of the plan's new parts added G1 to G4. Of those, F11, F12 and G4 are in the table so far. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it.
+of the plan's new parts added G1 to G4. G2 and G3 stay open until the decimation filter and the
+drawn clkgen exist. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +209,24 @@ the reason for none, and the test or run that covers it.
      - low
      - Every device of int1.sp is drawn, in the top cell or in a leaf cell.
      - LVS of the int1 top cell in signoff/int1.toml.
+   * - F10
+     - CI took 32 min 50 s on 8 cores and about 160 CPU minutes, over its aims of 30 minutes and
+       120 CPU minutes. Fifteen modulator runs took 101 CPU minutes, and the swapped-DAC fault
+       repeated three of them.
+     - medium
+     - Partly fixed, and the aims are not met. The transient decks run with KLU (not ota2_slew,
+       which it slows a hundredfold, nor the .noise decks). The swapped-DAC fault is caught by row
+       dac_select on the short bench dacsel_check, and the OTA1 output-stage fault by row ota1_pm
+       on ota1_loop, in place of the model's SNDR at four corners. The comparator's offset is taken
+       from its fine ramp alone where the offset lies on it, and the chopped model run gives the
+       unchopped SNDR from the same block runs. scripts/bench_times.py prints each bench's share
+       and the CPU total of every run, faults included, against 120 CPU minutes. The chopper adds
+       the unchopped int1 runs of bench model, clkgen_timing at four corners for its rows and four
+       more for its fault.
+     - The CI log of ``bash .ci/run`` on a clean clone with an empty HOME on 2026-12-26, on 8 cores
+       shared with four to six other simulations: 52 min 44 s, 241 CPU minutes of user time,
+       and 364.7 CPU minutes by the run folders (doc/review_runs.rst). The 15 modulator runs took
+       72 % of it, 1049 s each on average against 463 s in the CI run of the review.
    * - F11
      - ota1_loop built int1 from its leaf cells, so the wiring of the int1 top cell (the tracks
        and risers on vg1, y1 and inp1) was in no phase-margin run, and the bench carried
@@ -247,6 +266,18 @@ the reason for none, and the test or run that covers it.
        differences, not an event.
      - ``make long-records`` (doc/review_runs.rst). The chopped circuit has not had a long record
        yet.
+   * - G1
+     - The budget of 30 minutes and 120 CPU minutes was broken before the new work, and the plan
+       adds an unchopped transistor run, int1_transfer in two states, more model runs and drawn
+       cells.
+     - medium
+     - Open. The time won back (F10) is less than the chopper added, and the CI run above is over
+       both aims. The unchopped transistor run (``make modulator-unchopped``), the noise budget,
+       the long records and the six-sample mismatch runs are make targets whose results are
+       recorded, and the unchopped mode keeps only its model row in CI. No extracted-macro
+       modulator run has been timed yet, since no macro exists.
+     - scripts/bench_times.py's CPU line in the CI log, held against 120 CPU minutes (over, at 364.7
+       on a shared machine).
    * - G2
      - A sinc3 filter decimating by 32 has a gain of 32^3 = 32,768, so for a bitstream taken as +1
        and -1 its output spans one code more than 16 wrapping bits hold, and 94 ones in a row give

@@ -415,3 +415,13 @@ Chopped mismatch sample off by 1.9 %FS
   its OTA2 and comparator offsets are 3.4 and 4.6 mV. Its bits part from the model's at cycle 2,
   and near cycle 75 the loop leaves its pattern for about ten cycles, with vg2 down to -0.152 V.
 - Fix: none yet. Row dc_mismatch in CI runs samples 1 to 3, which hold in both modes.
+
+Chopper fault unseen after the toggle moved
+-------------------------------------------
+
+- Failure: the CI run of 2026-12-26 failed its faults check. The planted clkgen fault, chop_clear
+  taking run in place of enable, left row chop_held met.
+- Cause: with the toggle in the gap after phi1, clkgen_timing took test at 8.5 cycles after six
+  toggles, so test mode found the chopper in state 0, where the fault changes nothing.
+- Fix: the bench takes test one cycle later, after seven toggles, in state 1. The patched copy then
+  reads 1700 to 1900 mV of held ch at the four corners, and the unpatched bench meets every row.

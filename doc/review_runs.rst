@@ -1173,3 +1173,68 @@ machine's load moves the time by about a fifth either way. Its modulator runs to
 The 15 modulator runs (12 nominal and 3 mismatch samples) take 79 % of the run time. Run alone at
 tt, one of them spends about 290 s on the transistors and 55 s on the block runs for the model. The faults stage is
 set by the three modulator runs of the swapped DAC select.
+
+Run time with the chopper (F10, G1)
+-----------------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME on 2026-12-26, with the chopper and the
+changes of F10, took 52 min 44 s on 8 cores and 241 CPU minutes of user time. The machine was not
+quiet: four to six other simulations (the long records and the mismatch runs above) ran beside it
+for the whole run, so the times below are longer than on an idle machine. signoff/int1.toml ended
+in SIGNOFF PASS. signoff/pamsd.toml met all 33 items of its spec check in 2934 s, and failed its
+faults check because the clkgen fault was not caught: clkgen_timing then took test with the
+chopper in state 0, where the fault shows nothing. The bench now takes test one cycle later, in
+state 1, and row chop_held catches the fault at every corner (doc/clocking.rst), but CI has not
+been run again since.
+
+.. list-table:: Run time of each bench in that CI log, s
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total
+     - Longest
+   * - modulator
+     - 15
+     - 15741
+     - 1265
+   * - model
+     - 4
+     - 3068
+     - 800
+   * - follower_offset
+     - 30
+     - 706
+     - 32
+   * - test_exit
+     - 1
+     - 465
+     - 465
+   * - int1_transfer
+     - 4
+     - 458
+     - 127
+   * - clkgen_timing
+     - 4
+     - 454
+     - 125
+   * - follower_step
+     - 4
+     - 431
+     - 111
+   * - flow
+     - 1
+     - 141
+     - 141
+   * - ota1_loop, ota1_ac, ota2_loop, dacsel_check, logic
+     - 17
+     - 80
+     - 11
+   * - faults (clkgen_timing 4, ota1_loop 4, dacsel_check 4, logic 1)
+     - 13
+     - 311
+     - 75
+
+The total of the run folders is 21879 s, 364.7 CPU minutes, against the aim of 120. The modulator
+runs are 72 % of it. A modulator deck with its largest step raised from 50 to 200 ns took the same
+CPU time (548 and 539 s at tt), so the step limit does not set their cost.
