@@ -195,9 +195,10 @@ gives no figure, so the chopper's planted fault is in clkgen instead (doc/clocki
 The chop pin selects the mode of the whole modulator, and the modulator bench takes it from a row's
 ``at`` or from ``--at chop=0`` (printed as chop). ``make modulator-unchopped`` runs the bench at tt
 and xin = 0 with chop low, through ``signoff sim signoff/pamsd.toml modulator --corner tt --at xin=0
---at chop=0 --samples 0 --out build/runs/modulator-unchopped``. The chopped lines below are the same
-command with ``--at chop=1`` at the three inputs of the rows. int1 and the bias cell are extracted
-and the other blocks are schematics, as in CI.
+--at chop=0 --samples 0 --out build/runs/modulator-unchopped``. The chopped lines below are rows
+dc_typical, agreement and power of the CI run of 2026-12-26, with the chopper toggled in the gap
+after phi1, and the unchopped line is ``make modulator-unchopped`` with the same clkgen. int1 and
+the bias cell are extracted and the other blocks are schematics, as in CI.
 
 .. list-table:: Modulator at tt in both modes (bench modulator)
    :header-rows: 1
@@ -211,26 +212,26 @@ and the other blocks are schematics, as in CI.
      - 0
      - +0.049
      - 0.049
-     - 21.422
+     - 21.437
    * - 1
      - -0.5
-     - -0.391
-     - 0.781
-     - 21.442
+     - +0.098
+     - 0.000
+     - 21.455
    * - 1
      - 0
-     - -0.586
-     - 0.635
-     - 21.503
+     - +0.098
+     - 0.049
+     - 21.509
    * - 1
      - +0.5
-     - -0.293
-     - 0.049
-     - 21.403
+     - +0.146
+     - 0.098
+     - 21.414
 
-Unchopped, the modulator meets every row at this point. Chopped, the error is negative at all
-three inputs and row agreement (at most 0.5 %FS) misses at xin = -0.5 and 0. doc/notes.rst gives
-what is known of the cause. The chopper costs 0.08 uW at xin = 0.
+Both modes meet every row at this point. With the chopper toggled at the rise of phi1, the chopped
+mode read -0.391, -0.586 and -0.293 %FS and missed row agreement at xin = -0.5 and 0
+(doc/notes.rst). The chopper costs about 0.07 uW at xin = 0.
 
 Flicker noise
 -------------

@@ -54,49 +54,51 @@ signoff/int1.toml checks the cells in DRC, LVS and extraction.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/pamsd.toml -j 8` on 8 cores on 2026-12-25,
-the command that `make test` and `bash .ci/run` run, and doc/datasheet.rst gives the same table.
-`bash .ci/run` on a clean clone on 2026-12-26 gave the same figures, in 31 min 52 s in one run and
-25 min 15 s in a later one of the same benches, against an aim of 30 minutes (doc/review_runs.rst).
-The four OTA1 loop rows are the exception. Their bench (ota1_loop) now adds the wiring of the int1
-top cell from the extraction, and their figures come from `signoff sim signoff/pamsd.toml ota1_loop`
-at each of the four corners after that change (doc/ota1.rst). No whole sign-off run has been made
-since.
-The drawn cells (int1 with OTA1, cap_int1, tgate, nswitch and testsw, and the bias cell) are
-simulated as Magic extracts them, with capacitance only, and the other blocks on their schematics
-with junction areas and estimated wire loads. The model takes its parameters from block runs at the
-same corner, of the same netlists (doc/model.rst). The View column
-says which form the row's own block takes. The table predates the chopper of OTA1, the chopped
-mode being the normal mode now, and doc/ota1.rst gives the OTA1 rows of the chopped OTA1 in both
-chopper states. The model with the chopper misses the SNDR row in the chopped mode (60.66 dB at
-ss_cold) and meets it in the unchopped mode (81.00 dB at ff_cold), as doc/model.rst records. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow
-passives), ss_cold (1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
+Every figure below was made by `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26,
+which runs `make test` and with it `signoff run signoff/pamsd.toml -j 8`, in the chopped mode, the
+normal one. Its spec check met all 33 items, and signoff/int1.toml gave SIGNOFF PASS. Its faults
+check failed, because the clkgen fault was not caught with the chopper toggled in the gap after
+phi1. The bench was changed after that run so that row chop_held catches it at every corner
+(doc/clocking.rst), and CI has not been run again since. The run took 52 min 44 s on 8 cores shared
+with other simulations, over the aims of 30 minutes and 120 CPU minutes (doc/review_runs.rst).
+The drawn cells (int1 with OTA1 and its chopper, cap_int1, tgate, nswitch and testsw, and the bias
+cell) are simulated as Magic extracts them, with capacitance only, and the other blocks on their
+schematics with junction areas and estimated wire loads. The model takes its parameters from block
+runs at the same corner, of the same netlists (doc/model.rst). The View column says which form the
+row's own block takes. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow passives), ss_cold
+(1.7 V, 0 C, slow passives) and ff_cold (1.9 V, 0 C, fast passives).
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | OTA1 open-loop gain, phi2 load | at least 60 dB | 68.6 dB | ss_hot | OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated |
-| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.22 MHz | ss_hot | OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated |
-| OTA1 phase margin, charge transfer | at least 55 deg | 60.9 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
-| OTA1 phase margin, hold | at least 45 deg | 67.6 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
-| OTA1 phase margin, test-mode follower | at least 45 deg | 59.2 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
-| OTA1 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 1.50 | ss_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 unity-gain frequency, phi2 load | at least 1 MHz | 1.20 MHz | ss_hot | OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated |
+| OTA1 phase margin, charge transfer, worse chopper state | at least 55 deg | 59.7 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 phase margin, hold, worse chopper state | at least 45 deg | 66.1 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 phase margin, test-mode follower, worse chopper state | at least 45 deg | 57.8 deg | ff_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
+| OTA1 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 1.52 | ss_cold | OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction |
 | OTA2 phase margin, charge transfer | at least 45 deg | 78.7 deg | ff_cold | schematic |
 | OTA2 phase margin, hold | at least 45 deg | 86.2 deg | ff_cold | schematic |
 | OTA2 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 2.15 | ss_cold | schematic |
-| Sinc2 average error at -0.5, 0 and +0.5 FS, tt | within 1 %FS | 0.098 %FS | tt, xin = -0.5 | int1 extracted |
-| Sinc2 average error at -0.5, 0 and +0.5 FS, every corner | within 1 %FS | 0.195 %FS | ss_hot, xin = -0.5 | int1 extracted |
-| Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | -0.342 %FS | ss_cold, xin = 0.5 | int1 extracted |
-| Sinc2 average error after a test-mode exit | within 1 %FS | 0.049 %FS | tt, xin = 0.5 | int1 extracted |
-| Power, supply, references and bias | at most 30 uW | 21.4 uW | tt, xin = 0 | int1 extracted |
-| SNDR at -6 dBFS, 250 Hz, OSR 128 | at least 78 dB | 80.63 dB | ss_cold | model |
-| SNDR at -6 dBFS, stretch | at least 81 dB | 80.63 dB (missed) | ss_cold | model |
-| Model against transistors, sinc2 average | at most 0.5 %FS | 0.098 %FS | tt, xin = 0 | model and int1 extracted |
-| Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 1.99 us | ff_cold | int1 extracted |
+| Sinc2 average error at -0.5, 0 and +0.5 FS, tt | within 1 %FS | 0.146 %FS | tt, xin = 0.5 | int1 extracted |
+| Sinc2 average error at -0.5, 0 and +0.5 FS, every corner | within 1 %FS | 0.244 %FS | ss_hot, xin = -0.5 | int1 extracted |
+| Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | 0.195 %FS | ss_cold, xin = 0.5 | int1 extracted |
+| Sinc2 average error after a test-mode exit | within 1 %FS | 0.098 %FS | tt, xin = 0.5 | int1 extracted |
+| Power, supply, references and bias | at most 30 uW | 21.5 uW | tt, xin = 0 | int1 extracted |
+| SNDR at -6 dBFS, 250 Hz, OSR 128 | at least 78 dB | 81.08 dB | ss_hot | model |
+| SNDR at -6 dBFS, stretch | at least 81 dB | 81.08 dB | ss_hot | model |
+| SNDR at -6 dBFS, unchopped mode | at least 78 dB | 80.60 dB | ff_cold | model |
+| Model against transistors, sinc2 average | at most 0.5 %FS | 0.146 %FS | ss_hot, xin = 0.5 | model and int1 extracted |
+| Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 2.01 us | ff_cold | int1 extracted |
 | Follower 0.7 to 0.3 V settling to 1 mV at 10 pF | at most 20 us | 1.64 us | ss_hot | int1 extracted |
-| Follower offset sigma, 30 samples, stretch | at most 3 mV | 0.64 mV | tt | int1 extracted |
-| Lowest first virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.145 V | ff_cold, xin = 0.5 | int1 extracted |
-| Lowest first virtual ground after 32 cycles | at least -0.2 V | -0.144 V | ff_cold, xin = 0.5 | int1 extracted |
-| Lowest second virtual ground after 32 cycles | at least -0.2 V | -0.086 V | ss_cold, xin = 0.5 | int2 schematic |
+| Follower offset sigma, 30 samples, stretch | at most 3 mV | 0.63 mV | tt | int1 extracted |
+| Lowest first virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.141 V | ff_cold, xin = 0.5 | int1 extracted |
+| Lowest first virtual ground after 32 cycles | at least -0.2 V | -0.140 V | ff_cold, xin = 0.5 | int1 extracted |
+| Lowest second virtual ground after 32 cycles | at least -0.2 V | -0.084 V | ff_cold, xin = 0.5 | int2 schematic |
+| DAC select, phi2 phases selecting the wrong reference | none | 0 | every corner | schematic |
+| Chopper edges in 32 running cycles | exactly 32 | 32 | every corner | schematic |
+| Chopper edges in test mode and the cycle after it, and with chop low | none | 0 | every corner | schematic |
+| Chopper edges inside the gap after phi1, least margin | at least 0 ns | 0.72 ns | ff_cold | schematic |
+| Chopper held in state 0, highest ch | at most 170 mV | 0.024 mV | ff_cold | schematic |
 | Test logic, mismatched readouts in logic_tb | none | 0 | Icarus | RTL |
 | Test logic, outputs unknown after reset | none | 0 | Icarus | RTL |
 | Test logic, worst setup slack, 5 % derate | at least 0 ns | 1168.6 ns | slow | routed layout |
@@ -108,23 +110,28 @@ is the stricter case. The schematic of int1 no longer carries wire loads, so a r
 `--schematic` reads the virtual grounds lower than the drawn int1 (doc/notes.rst). signoff/int1.toml
 gives SIGNOFF PASS: every drawn cell has zero DRC errors in KLayout's and Magic's rules, matches its
 schematic in netgen and is extracted, and OTA1's gain is met on the extracted OTA1 at every corner.
-Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. The planted faults of
-signoff/pamsd.toml are caught too: d and db swapped at the inputs of dacsel fail dac_select (3 of 3 phi2
-phases select the wrong reference at every corner), OTA1's
-output stage drawn with 4 of its 13 current units takes the model to 24.5 to 41.0 dB through the
-characterisation and fails sndr, and a test-logic window one cycle short fails logic_bench (358
-mismatched readouts).
+Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. In the CI run three of the
+four planted faults of signoff/pamsd.toml were caught: d and db swapped at the inputs of dacsel
+fail dac_select, OTA1's output stage drawn with 4 of its 13 current units fails ota1_pm (37.5 to
+40.9 deg against 55 on a patched copy at tt and ff_cold), and a test-logic window one cycle short
+fails logic_bench. The fourth, clkgen's chop_clear taking run in place of enable, is caught by
+chop_held since the bench change above.
 
-In the chopped mode, the normal one, the modulator at tt reads -0.29 to -0.59 %FS, and row
-agreement misses at xin = -0.5 and 0 (0.78 and 0.64 %FS against 0.5). Unchopped it reads
-+0.049 %FS at xin = 0. doc/ota1.rst has the runs and doc/notes.rst what is known of the cause.
+Both modes at a glance:
 
-The four rows on clkgen's chopper phase (edges of ch while running, in test mode and with chop
-low, and the level of ch while held) and their planted fault, chop_clear taking run in place of
-enable, came after that run. Their figures are in doc/clocking.rst.
+| Figure | Chopped (normal) | Unchopped | Run |
+|---|---|---|---|
+| Model SNDR at -6 dBFS, worst corner | 81.08 dB, ss_hot | 80.60 dB, ff_cold | `signoff sim signoff/pamsd.toml model` at the four corners |
+| Sinc2 average error at tt, xin = 0 | +0.098 %FS | +0.049 %FS | CI run above; `make modulator-unchopped` |
+| Power at tt, xin = 0 | 21.5 uW | 21.4 uW | the same |
+| Sinc2 average error with mismatch, ss_cold, xin = 0.5, six samples | -1.904 to +0.195 %FS | -0.244 to +0.244 %FS | `make modulator-mismatch` |
 
-The one row still unmet, the stretch SNDR at ss_cold, is listed with its figure and reason in
-signoff/pending, which CI prints.
+The chopped sample at -1.904 %FS misses the 1 %FS of row dc_mismatch, which CI runs on samples 1
+to 3 only. Its cause is not known yet (doc/notes.rst). A long record of 4,360 cycles at each
+corner (`make long-records`, before the chopper) agrees with the model within 0.16 %FS in every
+32-cycle sinc3 average (doc/review_runs.rst).
+
+signoff/pending is empty: every row is met, the stretch SNDR included.
 
 ## Running it
 
