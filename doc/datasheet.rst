@@ -169,7 +169,7 @@ A count n over a window estimates the input as xin = 2 n / 1024 - 1 of full scal
 Results
 -------
 
-.. list-table:: Results of the sign-off run of 2026-12-25 (``signoff run signoff/pamsd.toml -j 8``)
+.. list-table:: Results of the CI run of 2026-12-26 (``bash .ci/run``, which runs ``signoff run signoff/pamsd.toml -j 8``), chopped mode
    :header-rows: 1
 
    * - Row
@@ -184,29 +184,29 @@ Results
      - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
    * - OTA1 unity-gain frequency, phi2 load
      - at least 1 MHz
-     - 1.22 MHz
+     - 1.20 MHz
      - ss_hot
      - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
-   * - OTA1 phase margin, charge transfer
+   * - OTA1 phase margin, charge transfer, worse chopper state
      - at least 55 deg
-     - 60.8 deg
+     - 59.7 deg
      - ff_cold
-     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
-   * - OTA1 phase margin, hold
+     - OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction
+   * - OTA1 phase margin, hold, worse chopper state
      - at least 45 deg
-     - 67.5 deg
+     - 66.1 deg
      - ff_cold
-     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
-   * - OTA1 phase margin, test-mode follower
+     - OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction
+   * - OTA1 phase margin, test-mode follower, worse chopper state
      - at least 45 deg
-     - 59.1 deg
+     - 57.8 deg
      - ff_cold
-     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
+     - OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction
    * - OTA1 nulling zero over the highest loop unity-gain frequency
      - at least 1.2
-     - 1.49
+     - 1.52
      - ss_cold
-     - OTA1 and the int1 leaf cells extracted, int1 top-cell wiring estimated
+     - OTA1 and the int1 leaf cells extracted, with the int1 top-cell wiring from its extraction
    * - OTA2 phase margin, charge transfer
      - at least 45 deg
      - 78.7 deg
@@ -224,47 +224,52 @@ Results
      - schematic
    * - Sinc2 average error at -0.5, 0 and +0.5 FS, tt
      - within 1 %FS
-     - 0.098 %FS
-     - tt, xin = -0.5
+     - 0.146 %FS
+     - tt, xin = 0.5
      - int1 extracted
    * - Sinc2 average error at -0.5, 0 and +0.5 FS, every corner
      - within 1 %FS
-     - 0.195 %FS
+     - 0.244 %FS
      - ss_hot, xin = -0.5
      - int1 extracted
    * - Sinc2 average error with mismatch, 3 seeded samples
      - within 1 %FS
-     - -0.342 %FS
+     - 0.195 %FS
      - ss_cold, xin = 0.5
      - int1 extracted
    * - Sinc2 average error after a test-mode exit
      - within 1 %FS
-     - 0.049 %FS
+     - 0.098 %FS
      - tt, xin = 0.5
      - int1 extracted
    * - Power, supply, references and bias
      - at most 30 uW
-     - 21.4 uW
+     - 21.5 uW
      - tt, xin = 0
      - int1 extracted
    * - SNDR at -6 dBFS, 250 Hz, OSR 128
      - at least 78 dB
-     - 80.63 dB
-     - ss_cold
+     - 81.08 dB
+     - ss_hot
      - model
    * - SNDR at -6 dBFS, stretch
      - at least 81 dB
-     - 80.63 dB (missed)
-     - ss_cold
+     - 81.08 dB
+     - ss_hot
+     - model
+   * - SNDR at -6 dBFS, unchopped mode
+     - at least 78 dB
+     - 80.60 dB
+     - ff_cold
      - model
    * - Model against transistors, sinc2 average
      - at most 0.5 %FS
-     - 0.098 %FS
-     - tt, xin = 0
+     - 0.146 %FS
+     - ss_hot, xin = 0.5
      - model and int1 extracted
    * - Follower 0.3 to 0.7 V settling to 1 mV at 10 pF
      - at most 20 us
-     - 1.99 us
+     - 2.01 us
      - ff_cold
      - int1 extracted
    * - Follower 0.7 to 0.3 V settling to 1 mV at 10 pF
@@ -274,24 +279,49 @@ Results
      - int1 extracted
    * - Follower offset sigma, 30 samples, stretch
      - at most 3 mV
-     - 0.64 mV
+     - 0.63 mV
      - tt
      - int1 extracted
    * - Lowest first virtual ground, d = 0 at the -6 dBFS peak
      - at least -0.2 V
-     - -0.145 V
+     - -0.141 V
      - ff_cold, xin = 0.5
      - int1 extracted
    * - Lowest first virtual ground after 32 cycles
      - at least -0.2 V
-     - -0.144 V
+     - -0.140 V
      - ff_cold, xin = 0.5
      - int1 extracted
    * - Lowest second virtual ground after 32 cycles
      - at least -0.2 V
-     - -0.086 V
-     - ss_cold, xin = 0.5
+     - -0.084 V
+     - ff_cold, xin = 0.5
      - int2 schematic
+   * - DAC select, phi2 phases selecting the wrong reference
+     - none
+     - 0
+     - every corner
+     - schematic
+   * - Chopper edges in 32 running cycles
+     - exactly 32
+     - 32
+     - every corner
+     - schematic
+   * - Chopper edges in test mode and the cycle after it, and with chop low
+     - none
+     - 0
+     - every corner
+     - schematic
+   * - Chopper edges inside the gap after phi1, least margin
+     - at least 0 ns
+     - 0.72 ns
+     - ff_cold
+     - schematic
+   * - Chopper held in state 0, highest ch
+     - at most 170 mV
+     - 0.024 mV
+     - ff_cold
+     - schematic
    * - Test logic, mismatched readouts in logic_tb
      - none
      - 0
@@ -324,9 +354,12 @@ derate of 0.95 early and 1.05 late. The flow extracts one SPEF at nominal parasi
 corners take the same wire loads. The route violations are the detailed router's last count in its
 log, and no separate DRC of the routed logic was run.
 
-The figures of each table are those of the run named in its title, and ``bash .ci/run`` on a clean
-clone on 2026-12-26 gave the same ones for the results above. Since that run, ota1_loop adds the
-int1 top-cell wiring, and doc/ota1.rst records its margins at the four corners.
+The figures of each table are those of the run named in its title. That CI run met every row,
+and its faults check missed the clkgen fault, which the bench catches since (doc/clocking.rst). The
+unchopped mode gave +0.049 %FS and 21.4 uW at tt and xin = 0 (``make modulator-unchopped``). At
+ss_cold and xin = +0.5, six mismatch samples read -0.244 to +0.244 %FS unchopped and -1.904 to
++0.195 %FS chopped, the one chopped sample beyond 1 %FS having no known cause yet
+(``make modulator-mismatch``, doc/review_runs.rst).
 
 The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
 nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
@@ -427,4 +460,4 @@ Plots
    Layout of the first integrator (layout/int1.py, ``make layout-png``).
 
 The plots are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
-of ``signoff run signoff/pamsd.toml``.
+of ``signoff run signoff/pamsd.toml``, here those of the CI run of 2026-12-26 (chopped mode).
