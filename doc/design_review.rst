@@ -239,7 +239,9 @@ and the test or run that covers it.
        estimated loads.
      - ota1_loop at ff_cold with and without the wiring, and at the four corners with it
        (doc/ota1.rst). Worst with it: 60.94 deg in phi2, 67.62 deg in hold, 59.16 deg as a follower,
-       all at ff_cold, and a zero ratio of 1.497 at ss_cold. tests/test_wiring.py.
+       all at ff_cold, and a zero ratio of 1.497 at ss_cold. tests/test_wiring.py. With the
+       chopper drawn the bench adds 52.0, 55.9 and 12.9 fF, and the worst of both chopper states is
+       59.66, 66.15 and 57.76 deg at ff_cold and 1.517 at ss_cold (CI run of 2026-12-26).
    * - F12
      - The noise budget did not add up. At ss_cold the model gives 80.63 dB with every noise
        source on and 86.0 dB with none, 11.1 uV of added noise, while bench model prints 7.46 uV
