@@ -1185,7 +1185,7 @@ in SIGNOFF PASS. signoff/pamsd.toml met all 33 items of its spec check in 2934 s
 faults check because the clkgen fault was not caught: clkgen_timing then took test with the
 chopper in state 0, where the fault shows nothing. The bench now takes test one cycle later, in
 state 1, and row chop_held catches the fault at every corner (doc/clocking.rst), but CI has not
-been run again since.
+been run again since. The second run below has.
 
 .. list-table:: Run time of each bench in that CI log, s
    :header-rows: 1
@@ -1238,3 +1238,8 @@ been run again since.
 The total of the run folders is 21879 s, 364.7 CPU minutes, against the aim of 120. The modulator
 runs are 72 % of it. A modulator deck with its largest step raised from 50 to 200 ns took the same
 CPU time (548 and 539 s at tt), so the step limit does not set their cost.
+
+A second ``bash .ci/run`` on a clean clone with an empty HOME, after the bench change, on a
+quieter machine on 2026-12-26, gave SIGNOFF PASS for signoff/int1.toml and signoff/pamsd.toml
+(33 of 33 spec items in 1787 s, 4 of 4 faults in 175 s) in 33 min 51 s. Its run folders total
+12947 s, 215.8 CPU minutes, still over both aims.
