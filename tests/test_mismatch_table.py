@@ -1,3 +1,4 @@
+import pytest
 import subprocess
 import sys
 
@@ -76,23 +77,15 @@ def test_missing_file_fails(tmp_path):
     assert_fails(run(tmp_path / "values.csv"), "cannot read")
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("chopped, extra, words", [
+    ([0.1, "0.2x"], "", "non-number"),
+    ([0.1, 0.2], "dc_mismatch,ss_cold chop=0.0 xin=0.5 sample three,0.1,%FS,layout\n", "cannot read where"),
+    ([0.1, "nan"], "", "value nan"),
+])
+def test_garbled_input_fails(tmp_path, chopped, extra, words):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + samples([0.1, "0.2x"], "1.0") + samples([0.3, 0.4], "0.0"))
-    assert_fails(run(path), "non-number")
-
-
-def test_garbled_where_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + samples([0.1, 0.2], "1.0") + samples([0.3, 0.4], "0.0")
-                    + "dc_mismatch,ss_cold chop=0.0 xin=0.5 sample three,0.1,%FS,layout\n")
-    assert_fails(run(path), "cannot read where")
-
-
-def test_nan_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + samples([0.1, "nan"], "1.0") + samples([0.3, 0.4], "0.0"))
-    assert_fails(run(path), "value nan")
+    path.write_text(HEADER + samples(chopped, "1.0") + samples([0.3, 0.4], "0.0") + extra)
+    assert_fails(run(path), words)
 
 
 def test_samples_without_chop_fail(tmp_path):
