@@ -9,6 +9,7 @@ modulator from reset, 32 + 128 cycles at a DC input
 * INPUT
 vvin vin_src 0 {vin_dc}
 rvin vin_src vin 100
+cvin vin 0 1p
 
 * TEST MODE OFF
 vtest test 0 0
@@ -16,7 +17,7 @@ vtest test 0 0
 * DUT AND LOADS
 xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
-cbs bs 0 30f
+cbs bs 0 20f
 
 .save v(clk) v(rst_n) v(bs) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) vvdd#branch v(vrefp_src) vvrefp#branch v(vrefn_src) vvrefn#branch v(vcm_src) vvcm#branch v(vin_src)
 .options klu

@@ -15,6 +15,7 @@ modulator recovering from an input beyond full scale
 * bit 97.
 vvin vin_src 0 pwl(0 {vcm + 0.4*xin_high} {66.75*tclk} {vcm + 0.4*xin_high} {66.75*tclk + 5n} {vcm + 0.4*xin_after})
 rvin vin_src vin 100
+cvin vin 0 1p
 
 * TEST MODE OFF
 vtest test 0 0
@@ -22,7 +23,7 @@ vtest test 0 0
 * DUT AND LOADS
 xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
-cbs bs 0 30f
+cbs bs 0 20f
 
 .save v(clk) v(rst_n) v(bs) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
 .options klu

@@ -1,12 +1,17 @@
 * SUPPLY, BIAS, REFERENCES
-vvdd vdd 0 {vdd}
+* 1 pF at each reference pin for its pad and board trace
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
 ibias vdd ibias 0.5u
 vvrefp vrefp_src 0 {vrefp}
 rrefp vrefp_src vrefp 100
+cvrefp vrefp 0 1p
 vvrefn vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 100
+cvrefn vrefn 0 1p
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
+cvcm vcm 0 1p
 
 * CLOCK AND RESET
 * rst_n rises in the clk high phase of the third cycle, so the enable is latched at the fall after

@@ -12,6 +12,7 @@ modulator leaving test mode, 32 + 128 cycles after test falls at a DC input
 * INPUT
 vvin vin_src 0 {vin_dc}
 rvin vin_src vin 100
+cvin vin 0 1p
 
 * TEST MODE
 * test is high from the start and is taken with rst_n at the clk fall at 2.5 cycles, so OTA1 follows
@@ -24,7 +25,7 @@ rtest test_src test 50
 * DUT AND LOADS
 xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
-cbs bs 0 30f
+cbs bs 0 20f
 
 .save v(clk) v(rst_n) v(test) v(bs) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
 .options klu

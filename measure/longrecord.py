@@ -1,6 +1,6 @@
 import numpy as np
 
-from .modulator import read_bits, release_instant
+from .modulator import bit_changes_clk_low, read_bits, release_instant
 from .record import MeasureError
 from .spectrum import sndr_db
 from .waveform import crossings, sample
@@ -127,6 +127,7 @@ def measure_record(time, columns):
         "y1_min_v": float(table["y1_min_v"][settled].min()),
         "y1_max_v": float(table["y1_max_v"][settled].max()),
         "select_errors": select_errors(table, vdd),
+        "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], columns["v(vdd)"], release),
         "decision_delay_max_us": 1e6 * decision_delay_max(time, columns, cycle_starts, vdd),
     }
     return bits.astype(int), figures, table

@@ -50,6 +50,27 @@ def bit_timing(time, clk, release, vdd):
     return falls[1:], cycle_starts
 
 
+def bit_changes_clk_low(time, clk, bs, vdd, release):
+    """Cycles in which bs crosses half the supply between a clk fall after the release and the
+    next clk rise, or the end of the record.
+
+    The comparator decides after the clk rise and the bit is taken at the clk fall, so bs must
+    hold from there to the next rise. A change there is a latch that changed state by itself or
+    a decision that came after the bit was taken, and the DAC then uses a bit that was not counted.
+    """
+    threshold = vdd / 2
+    falls = crossings(time, clk, threshold, rising=False)
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise MeasureError("clk never falls after the release")
+    rises = crossings(time, clk, threshold, rising=True)
+    changes = np.sort(np.concatenate((crossings(time, bs, threshold, rising=True),
+                                      crossings(time, bs, threshold, rising=False))))
+    following = np.searchsorted(rises, falls, side="right")
+    ends = np.append(rises, time[-1])[following]
+    return int(sum(np.any((changes > fall) & (changes <= end)) for fall, end in zip(falls, ends)))
+
+
 def read_bits(time, columns, release, count):
     """The first count bits after the release, and the start instants of the cycles."""
     vdd = columns["v(vdd)"]
@@ -129,6 +150,7 @@ def measure(time, columns):
     return {
         "error_pct": 100 * (estimate - xin),
         "power_uw": 1e6 * (supply + references),
+        "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,
@@ -152,6 +174,7 @@ def measure_test_exit(time, columns):
     xin = input_fraction(time, columns, cycle_starts[0], time[-1])
     return {
         "error_pct": 100 * (estimate - xin),
+        "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,

@@ -266,12 +266,75 @@ def test_inverted_references_fail(tmp_path):
 def test_figures_of_a_record(tmp_path):
     modulator_record(tmp_path / "modulator.dat", placed_bits())
     measured = modulator.measure(*read_record(tmp_path / "modulator.dat", modulator.COLUMNS))
-    assert list(measured) == ["error_pct", "power_uw", "ones", "estimate", "xin", "supply_uw", "refs_uw",
+    assert list(measured) == ["error_pct", "power_uw", "bit_changes", "ones", "estimate", "xin", "supply_uw",
+                              "refs_uw",
                               "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
                               "vg1_run_min_v", "vg2_run_min_v"]
     assert measured["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
     assert measured["power_uw"] == pytest.approx(19.7, abs=1e-3)
     assert measured["ones"] == 7
+    assert measured["bit_changes"] == 0
+
+
+# BIT CHANGES WHILE CLK IS LOW
+
+def bs_with_events(bits, origin=2, late=(), flips=(), vdd=1.8):
+    """bs for bits[k - 1] in cycle k, decided 100 ns after the clk rise, or 0.6 periods after it in
+    the cycles of late, and changed by itself 0.7 periods after the rise at each instant of flips
+    (in periods)."""
+    transitions = []
+    for k, bit in enumerate(bits, start=1):
+        delay = 0.6 * PERIOD if k in late else BIT_DELAY
+        transitions.append(((origin + k) * PERIOD + delay, vdd * bit))
+    level = dict(transitions)
+    for instant in flips:
+        before = [value for time, value in sorted(level.items()) if time < instant * PERIOD]
+        transitions.append((instant * PERIOD, vdd - (before[-1] if before else vdd)))
+    return ramps(sorted(transitions), vdd)
+
+
+def test_bit_changes_count_late_decisions_and_flips(tmp_path):
+    # bit 34 follows a 0 and comes after its clk fall, a flip in the low phase of cycle 60, and one
+    # in reset before the release that must not count
+    bits = placed_bits()
+    bs = bs_with_events(bits, late=[34], flips=[1.7, 62.7])
+    path = modulator_record(tmp_path / "modulator.dat", bits, extra={"v(bs)": bs})
+    measured = measure_file(path)
+    assert measured["bit_changes"] == 2
+    assert measured["ones"] == 6  # bit 34 reads the 0 before it
+
+
+def test_bit_changes_only_between_fall_and_rise(tmp_path):
+    # every decision 0.45 periods after the rise comes before the fall and counts nothing, and one
+    # at 0.55 periods, after the fall, counts
+    bits = placed_bits()
+    early = ramps([((2 + k + 0.45) * PERIOD, 1.8 * bit) for k, bit in enumerate(bits, start=1)], 1.8)
+    path = modulator_record(tmp_path / "early.dat", bits, extra={"v(bs)": early})
+    assert measure_file(path)["bit_changes"] == 0
+    late = ramps([((2 + k + 0.45 + 0.1 * (k == 96)) * PERIOD, 1.8 * bit) for k, bit in enumerate(bits, start=1)],
+                 1.8)
+    path = modulator_record(tmp_path / "late.dat", bits, extra={"v(bs)": late})
+    assert measure_file(path)["bit_changes"] == 1
+
+
+def test_bit_changes_in_a_glitch_count_one_cycle():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    clk = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    bs = np.zeros_like(time)
+    bs[(time > 1.6 * PERIOD) & (time < 1.62 * PERIOD)] = 1.8
+    bs[(time > 1.7 * PERIOD) & (time < 1.72 * PERIOD)] = 1.8
+    bs[(time > 2.2 * PERIOD) & (time < 2.3 * PERIOD)] = 1.8  # clk high
+    bs[time > 3.8 * PERIOD] = 1.8  # low phase up to the end of the record
+    vdd = np.full(time.size, 1.8)
+    assert modulator.bit_changes_clk_low(time, clk, bs, vdd, 0.2 * PERIOD) == 2
+    assert modulator.bit_changes_clk_low(time, clk, bs, vdd, 2.0 * PERIOD) == 1
+
+
+def test_bit_changes_need_a_clk_fall_after_the_release():
+    time = np.linspace(0, 2 * PERIOD, 201)
+    clk = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="clk never falls after the release"):
+        modulator.bit_changes_clk_low(time, clk, np.zeros_like(time), np.full(time.size, 1.8), 1.9 * PERIOD)
 
 
 @pytest.mark.parametrize("damage, reason", [
@@ -351,6 +414,19 @@ def test_exit_counts_from_the_fall_of_test(tmp_path):
     # counted from rst_n, the window starts four bits early and reads 44 of 4096
     from_reset = modulator.measure(*read_record(path, modulator.COLUMNS))
     assert from_reset["estimate"] == pytest.approx(2 * 44 / 4096 - 1, abs=1e-12)
+
+
+def test_exit_counts_bit_changes_after_test_only(tmp_path):
+    # flips in the clk low phase at 4.7 periods, in test mode, and at 40.7, after it
+    bits = exit_bits()
+    test = ramps([(TEST_FALL, 0.0)], 1.8)
+    held = bs_with_events(bits, origin=6, flips=[4.7])
+    path = modulator_record(tmp_path / "held.dat", bits, cycles=175, origin=6, extra={"v(test)": test, "v(bs)": held})
+    assert measure_exit(path)["bit_changes"] == 0
+    running = bs_with_events(bits, origin=6, flips=[4.7, 40.7])
+    path = modulator_record(tmp_path / "run.dat", bits, cycles=175, origin=6,
+                            extra={"v(test)": test, "v(bs)": running})
+    assert measure_exit(path)["bit_changes"] == 1
 
 
 def test_exit_first_strobe_follows_the_reset_cycle(tmp_path):
