@@ -201,6 +201,11 @@ xrbp nrefb nref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * PHI2 ARMING LATCH
 * armed is set by the first phi1 after the enable and cleared by halt. The enable rises at a clk
 * fall, and without this latch it would open a phi2 before any phi1 had sampled.
+* The MIM units serve the simulator. With devices alone on armed and armedb the latch fell to 0
+* within one long time step between phi1 and phi2 at ss_cold, and that cycle had no phi2. The
+* units are sized as on the toggle latches below.
+xarm armed vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xarmb armedb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xa1p armed_stack armedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa2p armed halt armed_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa1n armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -42,6 +42,16 @@ xq2n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xq1p q_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq2p q qb q_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* STORAGE CAPACITANCE
+* These units serve the simulator, not the silicon. With a few fF of devices on q and qb, a swing
+* stores less than the solver's charge tolerance of 10 fC, and a long time step in the hold phase
+* passed its error test with the latch carried into the other state. A 2 x 2 MIM unit (about
+* 9 fF, as on clkgen's toggle latches) stores about 15 fC at 1.7 V, so such a step fails and is
+* retried shorter. In comparator_decision they add 1.0 ns to a decision at ss_cold (31.0 ns)
+* and 8 nW at tt.
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * OUTPUT DRIVERS
 * 0.65/1.3 for 80 fF each
 xdn d qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

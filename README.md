@@ -153,7 +153,7 @@ signoff/pending. CI (`.ci/run`) runs the same.
 `signoff` is a tool the project needs. It judges what the project builds, and its last line is the
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. `make test` ends with SIGNOFF PASS for signoff/int1.toml and for signoff/pamsd.toml.
-The stretch SNDR row, missed at ss_cold, gates nothing and stays printed from signoff/pending.
+Stretch rows gate nothing.
 
 Longer runs outside CI are make targets, whose results are recorded in doc/: `make ota-corners`,
 `ota-crossings`, `ota-follower-op`, `ota-noise`, `bias-op`, `clkgen-corners`,
