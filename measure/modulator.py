@@ -4,10 +4,11 @@ from .record import MeasureError
 from .waveform import average, crossings, extreme, sample
 
 INTEGRATORS = ["v(xdut.y1)", "v(xdut.vg1)", "v(xdut.y2)", "v(xdut.vg2)"]
-COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *INTEGRATORS, "v(vdd)", "i(vvdd)",
+PHASES = ["v(xdut.phi1)", "v(xdut.phi2)"]
+COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *PHASES, *INTEGRATORS, "v(vdd)", "i(vvdd)",
            "v(vrefp_src)", "i(vvrefp)", "v(vrefn_src)", "i(vvrefn)",
            "v(vcm_src)", "i(vvcm)", "v(vin_src)"]
-TEST_EXIT_COLUMNS = ["v(clk)", "v(rst_n)", "v(test)", "v(bs)", *INTEGRATORS, "v(vdd)",
+TEST_EXIT_COLUMNS = ["v(clk)", "v(rst_n)", "v(test)", "v(bs)", *PHASES, *INTEGRATORS, "v(vdd)",
                      "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
 OVERRANGE_COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *INTEGRATORS, "v(vdd)",
                      "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
@@ -69,6 +70,20 @@ def bit_changes_clk_low(time, clk, bs, vdd, release):
     following = np.searchsorted(rises, falls, side="right")
     ends = np.append(rises, time[-1])[following]
     return int(sum(np.any((changes > fall) & (changes <= end)) for fall, end in zip(falls, ends)))
+
+
+def phase_errors(time, columns, cycle_starts, held=0):
+    """Whole cycles after the first held ones without exactly one rise of phi1 and one of phi2.
+
+    A cycle runs from its clk rise to the next. A latch of clkgen that changes state by itself
+    can drop a phase or add one, and neither shows in the bits.
+    """
+    starts = cycle_starts[held:]
+    if starts.size < 2:
+        raise MeasureError(f"only {starts.size} running cycles start in the record")
+    vdd = columns["v(vdd)"]
+    counts = [np.histogram(crossings(time, columns[name], vdd / 2, rising=True), bins=starts)[0] for name in PHASES]
+    return int(np.count_nonzero((counts[0] != 1) | (counts[1] != 1)))
 
 
 def read_bits(time, columns, release, count):
@@ -151,6 +166,7 @@ def measure(time, columns):
         "error_pct": 100 * (estimate - xin),
         "power_uw": 1e6 * (supply + references),
         "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
+        "phase_errors": phase_errors(time, columns, cycle_starts),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,
@@ -175,6 +191,7 @@ def measure_test_exit(time, columns):
     return {
         "error_pct": 100 * (estimate - xin),
         "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
+        "phase_errors": phase_errors(time, columns, cycle_starts, held=TEST_RESET_CYCLES),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,

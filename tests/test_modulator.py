@@ -42,8 +42,19 @@ FLAT_INTEGRATORS = {"v(xdut.y1)": spikes(0.6, []), "v(xdut.vg1)": spikes(0.2, []
                     "v(xdut.y2)": spikes(0.6, []), "v(xdut.vg2)": spikes(0.2, [])}
 
 
+def phase_waves(origin, first, cycles, vdd=1.8, drop=()):
+    """phi1 and phi2 of every cycle from first on, each rising 40 ns after its clk edge and falling
+    10 ns after the next one, with the cycles in drop left out of phi2."""
+    running = [k for k in range(first, cycles) if (origin + k) * PERIOD < cycles * PERIOD]
+    phi1 = ramps([edge for k in running for edge in (((origin + k) * PERIOD + 40e-9, vdd),
+                                                     ((origin + k + 0.5) * PERIOD + 10e-9, 0.0))], 0.0)
+    phi2 = ramps([edge for k in running if k not in drop for edge in (((origin + k + 0.5) * PERIOD + 40e-9, vdd),
+                                                                      ((origin + k + 1) * PERIOD + 10e-9, 0.0))], 0.0)
+    return {"v(xdut.phi1)": phi1, "v(xdut.phi2)": phi2}
+
+
 def modulator_record(path, bits, cycles=170, stop=None, vin=0.7, vdd=1.8, bs_high=None,
-                     supply_ripple=0.5, drop=(), integrators=None, origin=2, extra=None):
+                     supply_ripple=0.5, drop=(), integrators=None, origin=2, extra=None, phase_from=1):
     """Write a modulator record whose bs holds bits[k - 1] through cycle k, which starts at
     (origin + k) periods."""
     stop = cycles * PERIOD if stop is None else stop
@@ -56,7 +67,8 @@ def modulator_record(path, bits, cycles=170, stop=None, vin=0.7, vdd=1.8, bs_hig
     vrefp_current = ramps([(RELEASE, -1e-6), (WINDOW_END, -20e-6)], -20e-6)
     vcm_current = ramps([(n * PERIOD + half * PERIOD / 2, 2e-6 - 3e-6 * half)
                          for n in range(cycles + 1) for half in (0, 1)], 0.0)
-    waves = dict(FLAT_INTEGRATORS, **(integrators or {}), **(extra or {}))
+    waves = {**FLAT_INTEGRATORS, **phase_waves(origin, phase_from, cycles, vdd), **(integrators or {}),
+             **(extra or {})}
 
     breakpoints = np.concatenate([clk[0], rst_n[0], bs[0], supply[0], vrefp_current[0],
                                   *(wave[0] for wave in waves.values())])
@@ -266,14 +278,15 @@ def test_inverted_references_fail(tmp_path):
 def test_figures_of_a_record(tmp_path):
     modulator_record(tmp_path / "modulator.dat", placed_bits())
     measured = modulator.measure(*read_record(tmp_path / "modulator.dat", modulator.COLUMNS))
-    assert list(measured) == ["error_pct", "power_uw", "bit_changes", "ones", "estimate", "xin", "supply_uw",
-                              "refs_uw",
+    assert list(measured) == ["error_pct", "power_uw", "bit_changes", "phase_errors", "ones", "estimate", "xin",
+                              "supply_uw", "refs_uw",
                               "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
                               "vg1_run_min_v", "vg2_run_min_v"]
     assert measured["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
     assert measured["power_uw"] == pytest.approx(19.7, abs=1e-3)
     assert measured["ones"] == 7
     assert measured["bit_changes"] == 0
+    assert measured["phase_errors"] == 0
 
 
 # BIT CHANGES WHILE CLK IS LOW
@@ -337,10 +350,36 @@ def test_bit_changes_need_a_clk_fall_after_the_release():
         modulator.bit_changes_clk_low(time, clk, np.zeros_like(time), np.full(time.size, 1.8), 1.9 * PERIOD)
 
 
+# PHASES OF EVERY CYCLE
+
+def test_phase_errors_count_a_missing_phi2_and_an_extra_phi1(tmp_path):
+    # no phi2 in cycles 40 and 41, and a second phi1 pulse in the low phase of cycle 90
+    phases = phase_waves(2, 1, 170, drop=[40, 41])
+    phi1 = [edge for k in range(1, 168) for edge in (((2 + k) * PERIOD + 40e-9, 1.8), ((2.5 + k) * PERIOD + 10e-9, 0.0))]
+    phi1 = ramps(sorted(phi1 + [(92.6 * PERIOD, 1.8), (92.7 * PERIOD, 0.0)]), 0.0)
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(),
+                            extra={"v(xdut.phi1)": phi1, "v(xdut.phi2)": phases["v(xdut.phi2)"]})
+    assert measure_file(path)["phase_errors"] == 3
+
+
+def test_phase_errors_without_phases_count_every_cycle(tmp_path):
+    flat = ramps([], 0.0)
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(), extra={"v(xdut.phi2)": flat})
+    # 167 cycle starts after the release (3 to 169 periods), so 166 whole cycles
+    assert measure_file(path)["phase_errors"] == 166
+
+
+def test_phase_errors_need_a_whole_cycle():
+    with pytest.raises(MeasureError, match="only 1 running cycles"):
+        modulator.phase_errors(np.linspace(0, 1, 11), {"v(vdd)": np.full(11, 1.8), "v(xdut.phi1)": np.zeros(11),
+                                                       "v(xdut.phi2)": np.zeros(11)}, np.array([0.5]))
+
+
 @pytest.mark.parametrize("damage, reason", [
     ("missing file", "missing file"),
     ("missing column", "no column v(bs)"),
     ("missing virtual ground", "no column v(xdut.vg2)"),
+    ("missing phase", "no column v(xdut.phi2)"),
     ("garbled", "not a number"),
     ("short", "159 bits"),
 ])
@@ -350,6 +389,8 @@ def test_bad_record_fails(tmp_path, damage, reason):
         modulator_record(path, placed_bits(), drop=["v(bs)"])
     elif damage == "missing virtual ground":
         modulator_record(path, placed_bits(), drop=["v(xdut.vg2)"])
+    elif damage == "missing phase":
+        modulator_record(path, placed_bits(), drop=["v(xdut.phi2)"])
     elif damage == "garbled":
         modulator_record(path, placed_bits())
         lines = path.read_text().splitlines()
@@ -385,7 +426,8 @@ TEST_FALL = 6.25 * PERIOD
 
 def exit_record(path, bits, test=None, integrators=None):
     test = ramps([(TEST_FALL, 0.0)], 1.8) if test is None else test
-    return modulator_record(path, bits, cycles=175, origin=6, integrators=integrators, extra={"v(test)": test})
+    return modulator_record(path, bits, cycles=175, origin=6, integrators=integrators, extra={"v(test)": test},
+                            phase_from=2)
 
 
 def measure_exit(path):
@@ -411,6 +453,7 @@ def test_exit_counts_from_the_fall_of_test(tmp_path):
     assert result["xin"] == pytest.approx(0.25, abs=1e-12)
     assert result["error_pct"] == pytest.approx(100 * (expected - 0.25), abs=1e-9)
     assert result["ones"] == 4
+    assert result["phase_errors"] == 0  # the held cycle after test has no phases and counts nothing
     # counted from rst_n, the window starts four bits early and reads 44 of 4096
     from_reset = modulator.measure(*read_record(path, modulator.COLUMNS))
     assert from_reset["estimate"] == pytest.approx(2 * 44 / 4096 - 1, abs=1e-12)
