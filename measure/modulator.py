@@ -35,18 +35,23 @@ def release_instant(time, signal, vdd, rising, name):
     return edges[0]
 
 
+def clk_edges(time, clk, release, vdd):
+    """The clk falls after the release, and every clk rise."""
+    threshold = vdd / 2
+    falls = crossings(time, clk, threshold, rising=False)
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise MeasureError("clk never falls after the release")
+    return falls, crossings(time, clk, threshold, rising=True)
+
+
 def bit_timing(time, clk, release, vdd):
     """Sampling instants of bits 1, 2, ... and the start instants of cycles 1, 2, ...
 
     The first clk fall after the release latches it, and cycle 1 starts at the next clk rise.
     Bit k is taken at the fall inside cycle k.
     """
-    threshold = vdd / 2
-    falls = crossings(time, clk, threshold, rising=False)
-    falls = falls[falls > release]
-    if falls.size == 0:
-        raise MeasureError("clk never falls after the release")
-    rises = crossings(time, clk, threshold, rising=True)
+    falls, rises = clk_edges(time, clk, release, vdd)
     cycle_starts = rises[rises > falls[0]]
     return falls[1:], cycle_starts
 
@@ -59,14 +64,9 @@ def bit_changes_clk_low(time, clk, bs, vdd, release):
     hold from there to the next rise. A change there is a latch that changed state by itself or
     a decision that came after the bit was taken, and the DAC then uses a bit that was not counted.
     """
-    threshold = vdd / 2
-    falls = crossings(time, clk, threshold, rising=False)
-    falls = falls[falls > release]
-    if falls.size == 0:
-        raise MeasureError("clk never falls after the release")
-    rises = crossings(time, clk, threshold, rising=True)
-    changes = np.sort(np.concatenate((crossings(time, bs, threshold, rising=True),
-                                      crossings(time, bs, threshold, rising=False))))
+    falls, rises = clk_edges(time, clk, release, vdd)
+    changes = np.sort(np.concatenate((crossings(time, bs, vdd / 2, rising=True),
+                                      crossings(time, bs, vdd / 2, rising=False))))
     following = np.searchsorted(rises, falls, side="right")
     ends = np.append(rises, time[-1])[following]
     return int(sum(np.any((changes > fall) & (changes <= end)) for fall, end in zip(falls, ends)))
