@@ -403,6 +403,22 @@ xz7p chb_drive chb_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xz8n chb chb_drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xz8p chb chb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* FLIP-FLOP STORAGE CAPACITANCE
+* These units serve the simulator. At ff_cold the closed masters of the rst_n and chop flip-flops
+* changed state together within one time step, about 5 ns after phi1 fell, and the loop halted for
+* a cycle. A 2 x 2 MIM unit on the master and the slave of every flip-flop, as on the toggle
+* latches, makes such a step fail its error test.
+xfm_run run_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs_run run_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfm_test test_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs_test test_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfm_late1 late1_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs_late1 late1_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfm_late2 late2_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs_late2 late2_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfm_chop chop_master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs_chop chop_slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * WIRE LOADS
 * 2 fF of estimated wiring on every flip-flop node. With device capacitance alone, a transient at
 * ff, 1.7 V, 70 C carried a post-test latch through both states in one time step.

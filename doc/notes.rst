@@ -411,10 +411,11 @@ Chopped mismatch sample off by 1.9 %FS
   sample 5, beyond the 1 %FS of row dc_mismatch, while its other five chopped samples read +0.098
   to +0.195 %FS and the same sample unchopped read +0.195 %FS. The model, with that sample's own
   block runs, read +0.146 %FS.
-- Cause: not known. The sample's OTA1 offset is -0.19 mV in state 0 and -0.44 mV in state 1, and
-  its OTA2 and comparator offsets are 3.4 and 4.6 mV. Its bits part from the model's at cycle 2,
-  and near cycle 75 the loop leaves its pattern for about ten cycles, with vg2 down to -0.152 V.
-- Fix: none yet. Row dc_mismatch in CI runs samples 1 to 3, which hold in both modes.
+- Cause: the comparator's SR latch changed state by itself in cycle 74, after the bit was taken, so
+  the DAC used the other bit (case K1, from a rerun of the sample's deck with the comparator's nodes
+  saved). The model has no such event, so it read the sample as the other runs.
+- Fix: the MIM units on the SR latch (below). ``make modulator-mismatch`` then reads +0.195 %FS for
+  chopped sample 5 and -0.195 to +0.195 %FS over all twelve samples (doc/review_runs.rst).
 
 Chopper fault unseen after the toggle moved
 -------------------------------------------
@@ -425,3 +426,48 @@ Chopper fault unseen after the toggle moved
   toggles, so test mode found the chopper in state 0, where the fault changes nothing.
 - Fix: the bench takes test one cycle later, after seven toggles, in state 1. The patched copy then
   reads 1700 to 1900 mV of held ch at the four corners, and the unpatched bench meets every row.
+
+Comparator SR latch flipping within one step
+--------------------------------------------
+
+- Failure: with the modulator benches fed through 0.5 Ohm of supply and 1 pF at the vin, VCM,
+  VREFP and VREFN pins, the ss_cold runs read +2.10, -2.49 and +0.15 %FS at xin = -0.5, 0 and +0.5,
+  and each had one cycle in which bs changed 36.6 to 36.9 ns after the clk fall (row bit_held,
+  ``signoff sim signoff/pamsd.toml modulator --corner ss_cold --samples 0``). The DAC then used a
+  bit that the count never took.
+- Cause: the SR latch went from one state to the other within one time step, about 22 ns after
+  phi1 fell, with set and reset at 0 V. q and qb are minimum gates with a few fF, so a swing
+  stores less than the solver's charge tolerance of 10 fC and a long step passes its error test
+  with the latch carried through both states, as with the toggle latches above.
+- Fix: a 2 x 2 um MIM unit from q and from qb to vss. The same three runs then have no such cycle.
+  comparator_decision gives 31.0 ns at ss_cold (30.0 ns before) and 0.102 uW at tt (0.094 uW).
+
+phi2 arming latch flipping within one step
+------------------------------------------
+
+- Failure: with the SR latch mended, ss_cold at xin = -0.5 still read +1.51 %FS, with no change of
+  bs after a clk fall, and row agreement read 1.32 %FS there.
+- Cause: a copy of the deck with clkgen's nodes saved showed three cycles without a phi2. In each,
+  armed fell by itself about 23 ns after phi1 fell, with halt low, so gate2 never opened and
+  neither integrator transferred. The next early1 set armed again. The arming latch had only its
+  minimum devices on armed and armedb. The same deck with 10 ns steps and the sparse solver lost
+  one phi2 and read -0.15 %FS, so the sinc2 average alone need not show such a cycle.
+- Fix: the same two MIM units on armed and armedb. ss_cold then reads +0.195, +0.098 and
+  +0.195 %FS at xin = -0.5, 0 and +0.5. Rows phase_count hold the cycles without exactly one phi1
+  and one phi2 at 0 in every modulator and test-exit run of CI.
+
+clkgen flip-flops flipping within one step
+------------------------------------------
+
+- Failure: the first CI run with the phase count failed row phase_count at ff_cold, xin = -0.5.
+  Cycle 22 had no phi2 and cycle 23 no phase at all. Both fall inside the settling cycles, so that
+  run still read +0.049 %FS.
+- Cause: a copy of the deck with clkgen's nodes saved showed the closed masters of the rst_n and
+  chop flip-flops changing state together within one time step, about 20 ns after the clk fall
+  and 5 ns after phi1 fell. The open slaves passed it on, run fell and halt held the loop until
+  the masters reloaded at the next clk rise. The flip-flop nodes had 2 fF of estimated wiring and
+  minimum devices, a few fC a swing.
+- Fix: a 2 x 2 um MIM unit on the master and on the slave of each of the five flip-flops. The same
+  ff_cold run then counts no such cycle and reads +0.098 %FS, ss_cold at xin = -0.5 and 0 and the
+  test-exit run at tt count none either, and clkgen_timing meets its five rows at the four corners
+  with the first release step 0.3 to 0.8 ns later than before.
