@@ -277,7 +277,10 @@ wrong unit, so the clkgen_timing entry lists ch_held_max_mv under as_printed.
 
 The table is from ``make clkgen-corners``, which runs the bench from crossings/crossings.toml at the
 four corners and at ff_hot_lowv (ff, 1.7 V, 70 C, low passives), on the schematic. The five rows
-are met at every one of them.
+are met at every one of them. The table was made before the arming latch got its MIM units.
+``signoff sim signoff/pamsd.toml clkgen_timing --corner tt,ss_cold,ss_hot,ff_cold`` with them meets
+the five rows again, with the same edge counts, the gap margin within 0.01 ns and the power within
+0.002 uW of the table.
 
 .. list-table:: clkgen_timing, chopper phase, schematic
    :header-rows: 1
@@ -397,6 +400,13 @@ qb = NOT((set OR q) AND clrb) and q = NOR(reset, qb), so clr high forces qb high
 the StrongARM shows, and d stays 0 until a decision after clr falls. The d and db drivers are
 0.65/1.3 um for 80 fF.
 
+q and qb each carry a 2 x 2 um MIM unit to vss (about 9 fF). It serves the simulator, not the
+silicon. With only its minimum devices on those nodes, the latch stores a few fC, under ngspice's
+charge tolerance of 10 fC, and at ss_cold a long time step in the gap after phi1 carried it into
+the other state with set and reset inactive (doc/notes.rst). About 15 fC at 1.7 V makes such a step
+fail its error test. clkgen's phi2 arming latch and the master and slave of each of its five
+flip-flops carry the same units for the same reason.
+
 At 0.6 V the pair is near threshold at ss_cold, so the first part of the evaluation is slow there.
 After a decision no branch conducts, and the supply current is leakage.
 
@@ -426,7 +436,7 @@ evaluation (+1 mV, -1 mV, +10 uV, -10 uV), and a wrong decision leaves a measure
 voids the run. clr is high through the first evaluation, with inp at +1 mV, and again from a
 d = 1 through the next positive evaluation. The decision time runs from strobe to d, both at vdd/2.
 
-.. list-table:: comparator_decision, schematic
+.. list-table:: comparator_decision, schematic (``signoff sim signoff/pamsd.toml comparator_decision --corner tt,ss_cold,ss_hot,ff_cold``)
    :header-rows: 1
    :widths: 40 12 12 12 12
 
@@ -436,52 +446,54 @@ d = 1 through the next positive evaluation. The decision time runs from strobe t
      - ss_cold
      - ff_cold
    * - decision at +1 mV (ns)
-     - 10.5
-     - 9.1
-     - 25.3
      - 10.7
-   * - decision at -1 mV (ns)
-     - 10.8
      - 9.4
-     - 26.0
+     - 25.7
      - 10.9
+   * - decision at -1 mV (ns)
+     - 11.4
+     - 10.3
+     - 27.0
+     - 11.3
    * - decision at +10 uV (ns)
-     - 12.5
-     - 10.9
-     - 29.9
-     - 12.7
+     - 12.8
+     - 11.2
+     - 30.2
+     - 12.9
    * - decision at -10 uV (ns)
-     - 12.6
-     - 11.1
-     - 30.0
-     - 12.7
+     - 13.2
+     - 12.0
+     - 31.0
+     - 13.1
    * - first decision after clr falls, +1 mV (ns)
-     - 10.5
-     - 9.1
-     - 25.3
      - 10.7
+     - 9.4
+     - 25.7
+     - 10.9
    * - clr rise to d fall (ns)
-     - 0.48
-     - 0.85
-     - 0.88
-     - 0.22
+     - 0.69
+     - 1.19
+     - 1.24
+     - 0.35
    * - highest d while clr is high (mV)
-     - 0.06
-     - 0.05
-     - 0.05
-     - 0.07
+     - 0.03
+     - 0.02
+     - 0.02
+     - 0.04
    * - idle supply current (nA)
-     - 0.93
+     - 0.94
      - 1.14
-     - 0.53
+     - 0.52
      - 1.79
    * - power, d toggling every cycle (uW)
-     - 0.094
-     - 0.080
-     - 0.077
-     - 0.124
+     - 0.102
+     - 0.088
+     - 0.085
+     - 0.131
 
-The slowest decision, 30 ns at ss_cold with 10 uV, is well inside the 1.95 us of phi1.
+The slowest decision, 31 ns at ss_cold with 10 uV, is well inside the 1.95 us of phi1. The MIM
+units on q and qb (below) add 0.4 to 1.0 ns to each decision and 7 to 9 nW to the power against the
+same bench without them.
 
 DAC select
 ----------
@@ -563,7 +575,7 @@ all three phases are counted.
 Power
 -----
 
-At tt the three cells draw 0.60 uW with their design loads, against 1.1 uW booked for clocks,
+At tt the three cells draw 0.61 uW with their design loads, against 1.1 uW booked for clocks,
 switch drivers, comparator and latch.
 
 .. list-table:: Power at tt, 1.8 V, 27 C
@@ -578,13 +590,13 @@ switch drivers, comparator and latch.
      - 0.436
    * - comparator
      - comparator_decision, tt
-     - 0.094
+     - 0.102
    * - dacsel
      - dacsel_check, tt
      - 0.073
    * - total
      -
-     - 0.60
+     - 0.61
 
 Simulation notes
 ----------------

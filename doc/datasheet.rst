@@ -149,8 +149,9 @@ Operating conditions
      - low
 
 Every corner has VCM = 0.6 V, VREFP = 1.0 V, VREFN = 0.2 V and 0.5 uA into ibias. The benches
-feed each source through its own resistance (100 Ohm for vin and the references, 50 Ohm for the
-clock and digital inputs) with 5 ns edges.
+feed each source through its own resistance (0.5 Ohm for the supply, 100 Ohm for vin and the
+references, 50 Ohm for the clock and digital inputs) with 5 ns edges. The whole-circuit benches put
+1 pF at the vin, VCM, VREFP and VREFN pins, 20 fF on bs and 10 pF on aout.
 
 Readout
 -------
@@ -169,7 +170,7 @@ A count n over a window estimates the input as xin = 2 n / 1024 - 1 of full scal
 Results
 -------
 
-.. list-table:: Results of the CI run of 2026-12-26 (``bash .ci/run``, which runs ``signoff run signoff/pamsd.toml -j 8``), chopped mode
+.. list-table:: Results of the CI run of 2026-12-27 (``bash .ci/run``, which runs ``signoff run signoff/pamsd.toml -j 8``), chopped mode
    :header-rows: 1
 
    * - Row
@@ -225,7 +226,7 @@ Results
    * - Sinc2 average error at -0.5, 0 and +0.5 FS, tt
      - within 1 %FS
      - 0.146 %FS
-     - tt, xin = 0.5
+     - tt, xin = 0
      - int1 extracted
    * - Sinc2 average error at -0.5, 0 and +0.5 FS, every corner
      - within 1 %FS
@@ -250,16 +251,16 @@ Results
    * - SNDR at -6 dBFS, 250 Hz, OSR 128
      - at least 78 dB
      - 81.08 dB
-     - ss_hot
+     - ss_cold
      - model
    * - SNDR at -6 dBFS, stretch
      - at least 81 dB
      - 81.08 dB
-     - ss_hot
+     - ss_cold
      - model
    * - SNDR at -6 dBFS, unchopped mode
      - at least 78 dB
-     - 80.60 dB
+     - 80.77 dB
      - ff_cold
      - model
    * - Model against transistors, sinc2 average
@@ -279,7 +280,7 @@ Results
      - int1 extracted
    * - Follower offset sigma, 30 samples, stretch
      - at most 3 mV
-     - 0.63 mV
+     - 0.74 mV
      - tt
      - int1 extracted
    * - Lowest first virtual ground, d = 0 at the -6 dBFS peak
@@ -294,9 +295,19 @@ Results
      - int1 extracted
    * - Lowest second virtual ground after 32 cycles
      - at least -0.2 V
-     - -0.084 V
-     - ff_cold, xin = 0.5
+     - -0.071 V
+     - tt, xin = 0.5
      - int2 schematic
+   * - Cycles in which bs changes between the clk fall and the next clk rise
+     - none
+     - 0
+     - every modulator and test-exit run
+     - int1 extracted
+   * - Whole cycles without exactly one phi1 and one phi2
+     - none
+     - 0
+     - every modulator and test-exit run
+     - int1 extracted
    * - DAC select, phi2 phases selecting the wrong reference
      - none
      - 0
@@ -320,7 +331,7 @@ Results
    * - Chopper held in state 0, highest ch
      - at most 170 mV
      - 0.024 mV
-     - ff_cold
+     - tt
      - schematic
    * - Test logic, mismatched readouts in logic_tb
      - none
@@ -354,18 +365,19 @@ derate of 0.95 early and 1.05 late. The flow extracts one SPEF at nominal parasi
 corners take the same wire loads. The route violations are the detailed router's last count in its
 log, and no separate DRC of the routed logic was run.
 
-The figures of each table are those of the run named in its title. That CI run met every row,
-and its faults check missed the clkgen fault, which the bench catches since (doc/clocking.rst). The
-unchopped mode gave +0.049 %FS and 21.4 uW at tt and xin = 0 (``make modulator-unchopped``). At
-ss_cold and xin = +0.5, six mismatch samples read -0.244 to +0.244 %FS unchopped and -1.904 to
-+0.195 %FS chopped, the one chopped sample beyond 1 %FS having no known cause yet
-(``make modulator-mismatch``, doc/review_runs.rst).
+The figures of each table are those of the run named in its title. That CI run met every row and
+caught every planted fault. The unchopped mode gave +0.146 %FS and 21.4 uW at tt and xin = 0
+(``make modulator-unchopped``). At ss_cold and xin = +0.5, six mismatch samples read -0.195 to
++0.098 %FS unchopped and +0.098 to +0.195 %FS chopped (``make modulator-mismatch``, run before
+clkgen's flip-flops got their MIM units, doc/review_runs.rst). Every modulator and test-exit run
+of CI counts no change of bs between a clk fall and the next clk rise, and no cycle without
+exactly one phi1 and one phi2.
 
-The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.098 %FS at the
-nominal corners is zero to two steps of it. In a mismatch sample the model's blocks carry their own
+The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.146 %FS at the
+nominal corners is zero to three steps of it. In a mismatch sample the model's blocks carry their own
 draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
 
-.. list-table:: Noise budget of the model at each corner, chopped mode (``make noise-budget`` on 2026-12-26, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
+.. list-table:: Noise budget of the model at each corner, chopped mode (``make noise-budget`` on 2026-12-27, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
    :header-rows: 1
 
    * - Corner
@@ -380,49 +392,49 @@ draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.
      - SNDR of the sum less SNDR of every source, dB
      - floor seed spread, dB
    * - tt
-     - 82.57
-     - 83.16
-     - 9.83
-     - 3.69
-     - -4.32
-     - +3.36
-     - 10.14
-     - 10.52
-     - +0.32
-     - 0.60
-   * - ss_hot
-     - 81.08
-     - 83.70
-     - 9.24
-     - 7.07
-     - +0.38
-     - +1.73
-     - 11.77
-     - 12.49
-     - +0.52
-     - 0.95
-   * - ss_cold
-     - 81.41
-     - 83.28
-     - 9.70
-     - 4.15
-     - -2.99
-     - -2.67
-     - 9.76
-     - 12.03
-     - +1.82
+     - 81.34
+     - 83.72
+     - 9.21
+     - 7.51
+     - +1.90
+     - +3.51
+     - 12.54
+     - 12.12
+     - -0.29
      - 0.49
+   * - ss_hot
+     - 81.76
+     - 83.13
+     - 9.87
+     - 5.25
+     - +4.12
+     - +1.40
+     - 11.99
+     - 11.55
+     - -0.33
+     - 0.64
+   * - ss_cold
+     - 81.08
+     - 84.15
+     - 8.77
+     - 5.55
+     - +3.50
+     - +5.46
+     - 12.24
+     - 12.48
+     - +0.17
+     - 1.75
    * - ff_cold
-     - 81.94
-     - 83.39
-     - 9.57
-     - 8.62
-     - +4.98
-     - +4.72
-     - 14.60
-     - 11.31
-     - -2.22
-     - 0.82
+     - 81.59
+     - 83.45
+     - 9.50
+     - 7.39
+     - +4.37
+     - -2.52
+     - 12.55
+     - 11.78
+     - -0.56
+     - 0.97
 
 The floor is the model with only the kT/C of the sampling capacitors on. Each source is given as
 the rms that it adds in quadrature over the floor, from the SNDR of the floor with that source
@@ -431,12 +443,10 @@ floor seed spread is the largest less the smallest SNDR of the floor at seeds 7,
 which is the tolerance of the comparison of the sum with the full run. The model has no comparator
 noise. doc/model.rst gives the method and every figure of the runs.
 
-The chopper moves OTA1's flicker noise out of the band, and its increment (-4.3 to +5.0 uV) is now
-as scattered as OTA2's, so neither is resolved by one seed. The quadrature sum then misses the full
-run by more than the floor's seed spread at ss_cold (+1.82 dB against 0.49 dB) and ff_cold
-(-2.22 dB against 0.82 dB), so in the chopped mode the budget holds to about 2 dB only. Before the
-chopper it held within the spread at every corner, with OTA1's flicker noise at 4.0 to 5.2 uV
-(doc/model.rst).
+In the chopped mode OTA1's flicker increment is +1.9 to +4.4 uV and OTA2's -2.5 to +5.5 uV, while
+the seed alone moves the floor by 0.5 to 2.0 uV, so one seed resolves neither well. The quadrature
+sum is within the floor's seed spread of the full run at every corner (-0.56 to +0.17 dB), as it
+was before the chopper (doc/model.rst).
 
 Plots
 -----
@@ -460,4 +470,4 @@ Plots
    Layout of the first integrator (layout/int1.py, ``make layout-png``).
 
 The plots are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
-of ``signoff run signoff/pamsd.toml``, here those of the CI run of 2026-12-26 (chopped mode).
+of ``signoff run signoff/pamsd.toml``, here those of the CI run of 2026-12-27 (chopped mode).

@@ -299,7 +299,8 @@ and the test or run that covers it.
      - Open for the drawn clkgen, which is not built yet. The toggle flip-flop carries a 2 x 2 um
        MIM unit on the storage node of its master and of its slave, devices that the schematic
        lists and a layout will keep, and its master (open in phi1) and slave (open in the gap
-       after phi1) are never open together. The other flip-flops keep their estimated wiring.
+       after phi1) are never open together. The master and slave of the five other flip-flops
+       and the phi2 arming latch carry the same units (K1).
      - ``make clkgen-corners`` at tt, ss_hot, ss_cold, ff_cold and ff_hot_lowv on the schematic,
        with 32 ch edges in 32 running cycles and none in test mode or with chop low at each
        (doc/clocking.rst), and rows chop_edges_running, chop_edges_test, chop_edges_off, chop_held
@@ -315,3 +316,9 @@ and the test or run that covers it.
      - ``make noise-budget``. The quadrature sum is within -0.24 to +1.11 dB of the full run,
        inside the floor's seed spread of 0.60 to 1.70 dB at each corner. At ss_cold the sum is
        12.37 uV (81.17 dB) against 13.15 uV (80.63 dB) for the full run.
+   * - K1
+     - A comparator latch flipped within one solver step at ss_cold, changing bs after the bit was
+       taken.
+     - high
+     - MIM units on the SR latch and on clkgen's latches.
+     - Rows bit_held and phase_count, every modulator and test-exit run.

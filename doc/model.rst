@@ -297,7 +297,7 @@ The budget above was run before the model had a chopper. ``make noise-budget`` r
 chopped mode, with the chopper toggled in the gap after phi1, gave the table below (uV, input
 referred, seed 7). The full runs are those of row sndr.
 
-.. list-table:: Noise budget in the chopped mode (``make noise-budget`` on 2026-12-26)
+.. list-table:: Noise budget in the chopped mode (``make noise-budget`` on 2026-12-27)
    :header-rows: 1
 
    * - Figure
@@ -306,56 +306,55 @@ referred, seed 7). The full runs are those of row sndr.
      - ss_cold
      - ff_cold
    * - SNDR of the floor, dB
-     - 83.16
-     - 83.70
-     - 83.28
-     - 83.39
+     - 83.72
+     - 83.13
+     - 84.15
+     - 83.45
    * - SNDR with every source, dB
-     - 82.57
+     - 81.34
+     - 81.76
      - 81.08
-     - 81.41
-     - 81.94
+     - 81.59
    * - OTA1 white
-     - 3.69
-     - 7.07
-     - 4.15
-     - 8.62
+     - 7.51
+     - 5.25
+     - 5.55
+     - 7.39
    * - OTA1 flicker
-     - -4.32
-     - +0.38
-     - -2.99
-     - +4.98
+     - +1.90
+     - +4.12
+     - +3.50
+     - +4.37
    * - OTA2
-     - +3.36
-     - +1.73
-     - -2.67
-     - +4.72
+     - +3.51
+     - +1.40
+     - +5.46
+     - -2.52
    * - quadrature sum over the floor
-     - 10.14
-     - 11.77
-     - 9.76
-     - 14.60
+     - 12.54
+     - 11.99
+     - 12.24
+     - 12.55
    * - every source
-     - 10.52
-     - 12.49
-     - 12.03
-     - 11.31
+     - 12.12
+     - 11.55
+     - 12.48
+     - 11.78
    * - SNDR of the sum less SNDR of every source, dB
-     - +0.32
-     - +0.52
-     - +1.82
-     - -2.22
+     - -0.29
+     - -0.33
+     - +0.17
+     - -0.56
    * - floor seed spread, dB
-     - 0.60
-     - 0.95
      - 0.49
-     - 0.82
+     - 0.64
+     - 1.75
+     - 0.97
 
-- OTA1's flicker increment falls from 4.0 to 5.2 uV to a scatter of -4.3 to +5.0 uV, as large as
-  OTA2's, so the chopper has taken it out of the band to within what one seed resolves.
-- The sum misses the full run by more than the floor's seed spread at ss_cold and ff_cold. With the
-  flicker term gone, the increments are of the size of the seed scatter, and the budget holds to
-  about 2 dB in the chopped mode.
+- OTA1's flicker increment reads +1.9 to +4.4 uV, against 4.0 to 5.2 uV before the chopper, and
+  OTA2's -2.5 to +5.5 uV. The floor's seed spread is 0.5 to 1.8 dB (0.5 to 2.0 uV), so one seed
+  does not resolve an increment of a few uV.
+- The sum is within the floor's seed spread of the full run at every corner (-0.56 to +0.17 dB).
 
 Results
 -------
@@ -363,7 +362,7 @@ Results
 See the results table of doc/datasheet.rst for the figures of the last sign-off run, and its noise
 table for the budget above. The figures below come from the model with the chopper, in both modes.
 
-.. list-table:: SNDR of bench model, dB (``signoff sim signoff/pamsd.toml model --corner tt,ss_hot,ss_cold,ff_cold``, chopper toggled in the gap after phi1)
+.. list-table:: SNDR of bench model, dB (CI run of 2026-12-27, ``signoff run signoff/pamsd.toml``, chopper toggled in the gap after phi1)
    :header-rows: 1
 
    * - Mode
@@ -372,20 +371,20 @@ table for the budget above. The figures below come from the model with the chopp
      - ss_cold
      - ff_cold
    * - chopped (sndr_db, rows sndr and sndr_stretch)
-     - 82.57
+     - 81.34
+     - 81.76
      - 81.08
-     - 81.41
-     - 81.94
+     - 81.59
    * - unchopped (sndr_unchopped_db, row sndr_unchopped)
-     - 80.90
-     - 81.78
-     - 80.83
-     - 80.60
+     - 80.96
+     - 81.46
+     - 80.84
+     - 80.77
 
 - Both modes meet 78 dB at every corner. The chopped mode meets the stretch row at every corner
-  too, at its second attempt, with 0.08 dB to spare at ss_hot. It misses 82 dB at ss_hot, ss_cold
-  and ff_cold, so no row at 82 dB is added.
-- The chopped mode gains 1.7 and 1.3 dB at tt and ff_cold and 0.6 dB at ss_cold, and loses 0.7 dB at
-  ss_hot. The seed spread of the dithered floor at these corners is 0.6 to 1.7 dB (noise budget),
-  so the single seed of the bench resolves no gain smaller than that.
+  too, with 0.08 dB to spare at ss_cold, and misses 82 dB at every corner, so no row at 82 dB is
+  added.
+- The chopped mode gains 0.2 to 0.8 dB over the unchopped one. The seed spread of the dithered
+  floor is 0.5 to 1.8 dB (noise budget), so the single seed of the bench resolves no gain smaller
+  than that.
 - With the chopper toggled at the rise of phi1, the chopped mode gave 60.66 to 64.17 dB (doc/notes.rst).

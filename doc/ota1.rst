@@ -196,8 +196,8 @@ The chop pin selects the mode of the whole modulator, and the modulator bench ta
 ``at`` or from ``--at chop=0`` (printed as chop). ``make modulator-unchopped`` runs the bench at tt
 and xin = 0 with chop low, through ``signoff sim signoff/pamsd.toml modulator --corner tt --at xin=0
 --at chop=0 --samples 0 --out build/runs/modulator-unchopped``. The chopped lines below are rows
-dc_typical, agreement and power of the CI run of 2026-12-26, with the chopper toggled in the gap
-after phi1, and the unchopped line is ``make modulator-unchopped`` with the same clkgen. int1 and
+dc_typical, agreement and power of the CI run of 2026-12-27, with the chopper toggled in the gap
+after phi1, and the unchopped line is ``make modulator-unchopped`` on the same netlists. int1 and
 the bias cell are extracted and the other blocks are schematics, as in CI.
 
 .. list-table:: Modulator at tt in both modes (bench modulator)
@@ -210,24 +210,24 @@ the bias cell are extracted and the other blocks are schematics, as in CI.
      - power_uw
    * - 0
      - 0
-     - +0.049
+     - +0.146
      - 0.049
-     - 21.437
+     - 21.439
    * - 1
      - -0.5
      - +0.098
-     - 0.000
-     - 21.455
+     - 0.049
+     - 21.456
    * - 1
      - 0
-     - +0.098
-     - 0.049
-     - 21.509
+     - +0.146
+     - 0.000
+     - 21.513
    * - 1
      - +0.5
      - +0.146
      - 0.098
-     - 21.414
+     - 21.417
 
 Both modes meet every row at this point. With the chopper toggled at the rise of phi1, the chopped
 mode read -0.391, -0.586 and -0.293 %FS and missed row agreement at xin = -0.5 and 0

@@ -142,7 +142,7 @@ scripts/mismatch_table.py then reads row dc_mismatch from values.csv and writes 
 by side, one line a sample, with the mean and the worst of each, to build/modulator-mismatch.rst.
 It fails on a missing or garbled file, a sample without chop, or a mode short of samples.
 
-.. list-table:: Sinc2 average error at ss_cold, xin = +0.5, %FS (``make modulator-mismatch`` on 2026-12-26, chopper toggled in the gap after phi1)
+.. list-table:: Sinc2 average error at ss_cold, xin = +0.5, %FS (``make modulator-mismatch`` on 2026-12-27, with the MIM units on the comparator's SR latch and clkgen's arming latch)
    :header-rows: 1
 
    * - Sample
@@ -153,33 +153,35 @@ It fails on a missing or garbled file, a sample without chop, or a mode short of
      - -0.098
    * - 2
      - +0.195
-     - +0.195
+     - +0.098
    * - 3
-     - +0.146
-     - -0.244
+     - +0.098
+     - -0.146
    * - 4
-     - +0.146
-     - +0.244
-   * - 5
-     - -1.904
      - +0.195
+     - -0.098
+   * - 5
+     - +0.195
+     - +0.098
    * - 6
      - +0.098
-     - +0.244
-   * - mean
      - -0.195
-     - +0.090
+   * - mean
+     - +0.155
+     - -0.057
    * - worst
-     - -1.904
-     - -0.244
+     - +0.195
+     - -0.195
 
-The nominal runs gave +0.146 %FS chopped and 0.000 %FS unchopped, and 20.0 to 21.1 uW over every
-run. Chopped sample 5 misses the 1 %FS of row dc_mismatch, and the model, given that sample's own
-block runs, reads +0.146 %FS there (delta_pct 2.05 %FS), so the model does not hold what moves it.
-Its bits part from the model's at cycle 2, and near cycle 75 the loop falls out of its pattern for
-about ten cycles (three 0s, then eight 1s), with vg2 at -0.152 V against -0.048 V in the nominal
-run. The same sample unchopped reads +0.195 %FS. The cause is not known yet (doc/notes.rst). Row
-dc_mismatch in CI runs samples 1 to 3, which hold in both modes.
+The run was made with the units on the SR latch and the arming latch, before clkgen's flip-flops
+got theirs. The nominal runs gave +0.195 %FS chopped and 0.000 %FS unchopped, and 19.9 to 21.0 uW
+over every run. Every run counts no change of bs between a clk fall and the next clk rise (rows bit_held and
+bit_held_mismatch). This run was made before the phase count existed, so it prints no
+phase_errors. Chopped sample 5 read -1.904 %FS in the same target before the mend. Its deck, rerun
+in review with the comparator's nodes saved, showed the SR latch changing state within one time
+step in cycle 74 with set and reset inactive, so the DAC used a bit that the count never took
+(case K1). With the mend it reads +0.195 %FS. delta_pct is 0 to 0.244 %FS over the 14 runs. In a sample the model's blocks carry
+their own draw of mismatch, so the row judges agreement on nominal transistors only.
 
 Corner crossings
 ----------------
@@ -1243,3 +1245,111 @@ A second ``bash .ci/run`` on a clean clone with an empty HOME, after the bench c
 quieter machine on 2026-12-26, gave SIGNOFF PASS for signoff/int1.toml and signoff/pamsd.toml
 (33 of 33 spec items in 1787 s, 4 of 4 faults in 175 s) in 33 min 51 s. Its run folders total
 12947 s, 215.8 CPU minutes, still over both aims.
+
+Solver events in the whole-circuit runs (K1)
+--------------------------------------------
+
+The modulator, test-exit, long-record and overrange decks take the supply through 0.5 Ohm, with
+1 pF at the vin, VCM, VREFP and VREFN pins and 20 fF on bs. The modulator and test-exit benches
+print bit_changes, the cycles in which bs changes between a clk fall and the next clk rise, and
+phase_errors, the whole cycles without exactly one rise of phi1 and one of phi2. Rows bit_held
+and phase_count hold both at 0 in every modulator run of CI, the mismatch samples included, and
+in the test-exit run.
+
+.. list-table:: Sinc2 average error at ss_cold, chopped, %FS, with bit_changes in brackets (``signoff sim signoff/pamsd.toml modulator --corner ss_cold --at xin=-0.5,0,0.5 --samples 0``)
+   :header-rows: 1
+
+   * - Circuit
+     - xin = -0.5
+     - xin = 0
+     - xin = +0.5
+   * - no MIM units on the latches
+     - +2.100 (1)
+     - -2.490 (1)
+     - +0.146 (1)
+   * - MIM units on the SR latch
+     - +1.514 (0)
+     - +0.098 (0)
+     - +0.195 (0)
+   * - MIM units on the SR latch and the arming latch
+     - +0.195 (0)
+     - +0.098 (0)
+     - +0.195 (0)
+
+Without the units, each run had one cycle in which bs changed 36.6 to 36.9 ns after the clk fall,
+and rows dc_corners and agreement missed at xin = -0.5 and 0. With the SR latch mended, xin = -0.5
+still missed both rows (agreement 1.32 %FS) with no bit change. Its deck, run again with the
+phases and clkgen's nodes saved, had three cycles without a phi2 (117, 141 and 157), each after
+armed fell by itself about 23 ns after phi1 fell. With both latches mended the three runs meet
+every modulator row, agreement within 0.049 %FS.
+
+Copies of the composed decks at ss_cold were also run with ngspice outside signoff, the transient
+alone, and measured with measure/modulator.py. phase_errors is given where the copy saved the
+phases.
+
+.. list-table:: Screen at ss_cold, chopped unless stated, transient alone
+   :header-rows: 1
+
+   * - Deck
+     - Latches mended
+     - Error, %FS
+     - bit_changes
+     - phase_errors
+   * - xin = 0, 10 ns steps, sparse solver
+     - SR
+     - +0.098
+     - 0
+     - not saved
+   * - xin = -0.5, 10 ns steps, sparse solver
+     - SR
+     - -0.146
+     - 0
+     - 1
+   * - xin = -0.5, 10 ns steps, sparse solver
+     - SR and arming
+     - +0.098
+     - 0
+     - 0
+   * - xin = 0, unchopped
+     - SR
+     - +0.098
+     - 0
+     - not saved
+   * - xin = -0.5, ideal supply, no pin capacitance, 30 fF on bs
+     - SR
+     - +0.195
+     - 0
+     - not saved
+   * - xin = +0.5, method = gear
+     - SR
+     - +3.662
+     - 4
+     - 0
+
+The 10 ns copy at xin = -0.5 lost a phi2 and still read within 1 %FS, so only the count shows
+such a cycle. In the gear copy the four counted cycles are decisions that came 1,962 to 1,963 ns
+after the clk rise, after the bit was taken, with y2 3.5 to 4.3 mV below VCM. The StrongARM did not
+regenerate until phi1 fell, where comparator_decision resolves 10 uV in 31 ns with trap at
+reltol = 1e-7. The project's decks run trap, where no such decision was seen, so the StrongARM was
+left as it is and gear stays out of the decks. The cause of the hang under gear was not studied.
+
+The first clean-clone CI run with both counts, on 2026-12-27 with the units on the SR latch and the
+arming latch, failed row phase_count at ff_cold and xin = -0.5 (2 cycles) and met its other 38 items
+and its 4 faults. It ran beside other simulations for most of its 54 min 32 s, so its times are not
+kept. The deck of that run, repeated with clkgen's nodes saved, showed the closed masters of the
+rst_n and chop flip-flops falling together within one time step about 20 ns after the clk fall of
+cycle 22. The open slaves passed it on, run fell, and halt held the loop until the next clk rise
+reloaded the masters, so cycle 22 lost its phi2 and cycle 23 had no phase. With a MIM unit on the
+master and the slave of each of the five flip-flops, the same run reads +0.098 %FS (it read
++0.049 %FS with the event, which fell in the settling cycles) and counts 0 in both, and so do
+ss_cold at xin = -0.5 and 0 and test_exit at tt (``signoff sim`` of each, transient figures).
+
+A second clean-clone CI run with the units on every latch above, on 2026-12-27, ended in SIGNOFF
+PASS for signoff/int1.toml and signoff/pamsd.toml (39 of 39 spec items in 2936 s, 4 of 4 faults in
+252 s) in 55 min 4 s on 8 cores, with both counts at 0 in every modulator and test-exit run. Its
+run folders total 21646 s, 360.8 CPU minutes, of which the 15 modulator runs take 15736 s (916 to
+1239 s each). Nothing else ran beside it. That is 1.7 times the 215.8 CPU minutes of the last
+recorded run, made on another machine; this one's cores read 2.1 GHz with about 5 % steal time,
+and the two machines were not compared on one deck. On this machine the units add 1.4 and 2.8 %
+of time points to the ss_cold transient at xin = -0.5 and 0 (63,339 and 63,085 points without
+any unit, 64,217 and 64,822 with all of them).

@@ -54,14 +54,11 @@ signoff/int1.toml checks the cells in DRC, LVS and extraction.
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone with an empty HOME on 2026-12-26,
+Every figure below was made by `bash .ci/run` on a clean clone with an empty HOME on 2026-12-27,
 which runs `make test` and with it `signoff run signoff/pamsd.toml -j 8`, in the chopped mode, the
-normal one. Its spec check met all 33 items, and signoff/int1.toml gave SIGNOFF PASS. Its faults
-check failed, because the clkgen fault was not caught with the chopper toggled in the gap after
-phi1. After the bench was changed so that row chop_held catches it (doc/clocking.rst), a second
-clean-clone run gave the same rows and ended in SIGNOFF PASS for both configurations, the last line
-of `make test`, in 33 min 51 s and 215.8 CPU minutes, over the aims of 30 minutes and 120 CPU
-minutes (doc/review_runs.rst).
+normal one. It ended in SIGNOFF PASS for signoff/int1.toml and for signoff/pamsd.toml (39 of 39
+spec items, 4 of 4 faults), the last line of `make test`, in 55 min 4 s and 360.8 CPU minutes on
+8 cores, over the aims of 30 minutes and 120 CPU minutes (doc/review_runs.rst).
 The drawn cells (int1 with OTA1 and its chopper, cap_int1, tgate, nswitch and testsw, and the bias
 cell) are simulated as Magic extracts them, with capacitance only, and the other blocks on their
 schematics with junction areas and estimated wire loads. The model takes its parameters from block
@@ -80,26 +77,28 @@ row's own block takes. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C, slow p
 | OTA2 phase margin, charge transfer | at least 45 deg | 78.7 deg | ff_cold | schematic |
 | OTA2 phase margin, hold | at least 45 deg | 86.2 deg | ff_cold | schematic |
 | OTA2 nulling zero over the highest loop unity-gain frequency | at least 1.2 | 2.15 | ss_cold | schematic |
-| Sinc2 average error at -0.5, 0 and +0.5 FS, tt | within 1 %FS | 0.146 %FS | tt, xin = 0.5 | int1 extracted |
+| Sinc2 average error at -0.5, 0 and +0.5 FS, tt | within 1 %FS | 0.146 %FS | tt, xin = 0 | int1 extracted |
 | Sinc2 average error at -0.5, 0 and +0.5 FS, every corner | within 1 %FS | 0.244 %FS | ss_hot, xin = -0.5 | int1 extracted |
 | Sinc2 average error with mismatch, 3 seeded samples | within 1 %FS | 0.195 %FS | ss_cold, xin = 0.5 | int1 extracted |
 | Sinc2 average error after a test-mode exit | within 1 %FS | 0.098 %FS | tt, xin = 0.5 | int1 extracted |
 | Power, supply, references and bias | at most 30 uW | 21.5 uW | tt, xin = 0 | int1 extracted |
-| SNDR at -6 dBFS, 250 Hz, OSR 128 | at least 78 dB | 81.08 dB | ss_hot | model |
-| SNDR at -6 dBFS, stretch | at least 81 dB | 81.08 dB | ss_hot | model |
-| SNDR at -6 dBFS, unchopped mode | at least 78 dB | 80.60 dB | ff_cold | model |
+| SNDR at -6 dBFS, 250 Hz, OSR 128 | at least 78 dB | 81.08 dB | ss_cold | model |
+| SNDR at -6 dBFS, stretch | at least 81 dB | 81.08 dB | ss_cold | model |
+| SNDR at -6 dBFS, unchopped mode | at least 78 dB | 80.77 dB | ff_cold | model |
 | Model against transistors, sinc2 average | at most 0.5 %FS | 0.146 %FS | ss_hot, xin = 0.5 | model and int1 extracted |
 | Follower 0.3 to 0.7 V settling to 1 mV at 10 pF | at most 20 us | 2.01 us | ff_cold | int1 extracted |
 | Follower 0.7 to 0.3 V settling to 1 mV at 10 pF | at most 20 us | 1.64 us | ss_hot | int1 extracted |
-| Follower offset sigma, 30 samples, stretch | at most 3 mV | 0.63 mV | tt | int1 extracted |
+| Follower offset sigma, 30 samples, stretch | at most 3 mV | 0.74 mV | tt | int1 extracted |
 | Lowest first virtual ground, d = 0 at the -6 dBFS peak | at least -0.2 V | -0.141 V | ff_cold, xin = 0.5 | int1 extracted |
 | Lowest first virtual ground after 32 cycles | at least -0.2 V | -0.140 V | ff_cold, xin = 0.5 | int1 extracted |
-| Lowest second virtual ground after 32 cycles | at least -0.2 V | -0.084 V | ff_cold, xin = 0.5 | int2 schematic |
+| Lowest second virtual ground after 32 cycles | at least -0.2 V | -0.071 V | tt, xin = 0.5 | int2 schematic |
+| Cycles in which bs changes between the clk fall and the next clk rise | none | 0 | every modulator and test-exit run | int1 extracted |
+| Whole cycles without exactly one phi1 and one phi2 | none | 0 | every modulator and test-exit run | int1 extracted |
 | DAC select, phi2 phases selecting the wrong reference | none | 0 | every corner | schematic |
 | Chopper edges in 32 running cycles | exactly 32 | 32 | every corner | schematic |
 | Chopper edges in test mode and the cycle after it, and with chop low | none | 0 | every corner | schematic |
 | Chopper edges inside the gap after phi1, least margin | at least 0 ns | 0.72 ns | ff_cold | schematic |
-| Chopper held in state 0, highest ch | at most 170 mV | 0.024 mV | ff_cold | schematic |
+| Chopper held in state 0, highest ch | at most 170 mV | 0.024 mV | tt | schematic |
 | Test logic, mismatched readouts in logic_tb | none | 0 | Icarus | RTL |
 | Test logic, outputs unknown after reset | none | 0 | Icarus | RTL |
 | Test logic, worst setup slack, 5 % derate | at least 0 ns | 1168.6 ns | slow | routed layout |
@@ -111,24 +110,24 @@ is the stricter case. The schematic of int1 no longer carries wire loads, so a r
 `--schematic` reads the virtual grounds lower than the drawn int1 (doc/notes.rst). signoff/int1.toml
 gives SIGNOFF PASS: every drawn cell has zero DRC errors in KLayout's and Magic's rules, matches its
 schematic in netgen and is extracted, and OTA1's gain is met on the extracted OTA1 at every corner.
-Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. In the CI run three of the
-four planted faults of signoff/pamsd.toml were caught: d and db swapped at the inputs of dacsel
-fail dac_select, OTA1's output stage drawn with 4 of its 13 current units fails ota1_pm (37.5 to
-40.9 deg against 55 on a patched copy at tt and ff_cold), and a test-logic window one cycle short
-fails logic_bench. The fourth, clkgen's chop_clear taking run in place of enable, is caught by
-chop_held since the bench change above.
+Its planted fault, an extra MIM unit in cap_int1, fails LVS as it must. In the CI run the four
+planted faults of signoff/pamsd.toml were caught: d and db swapped at the inputs of dacsel fail
+dac_select, OTA1's output stage drawn with 4 of its 13 current units fails ota1_pm (37.5 to
+40.9 deg against 55 on a patched copy at tt and ff_cold), a test-logic window one cycle short fails
+logic_bench, and clkgen's chop_clear taking run in place of enable fails chop_held.
 
 Both modes at a glance:
 
 | Figure | Chopped (normal) | Unchopped | Run |
 |---|---|---|---|
-| Model SNDR at -6 dBFS, worst corner | 81.08 dB, ss_hot | 80.60 dB, ff_cold | `signoff sim signoff/pamsd.toml model` at the four corners |
-| Sinc2 average error at tt, xin = 0 | +0.098 %FS | +0.049 %FS | CI run above; `make modulator-unchopped` |
+| Model SNDR at -6 dBFS, worst corner | 81.08 dB, ss_cold | 80.77 dB, ff_cold | CI run above, rows sndr and sndr_unchopped |
+| Sinc2 average error at tt, xin = 0 | +0.146 %FS | +0.146 %FS | CI run above; `make modulator-unchopped` |
 | Power at tt, xin = 0 | 21.5 uW | 21.4 uW | the same |
-| Sinc2 average error with mismatch, ss_cold, xin = 0.5, six samples | -1.904 to +0.195 %FS | -0.244 to +0.244 %FS | `make modulator-mismatch` |
+| Sinc2 average error with mismatch, ss_cold, xin = 0.5, six samples | +0.098 to +0.195 %FS | -0.195 to +0.098 %FS | `make modulator-mismatch`, before clkgen's flip-flops got their MIM units |
 
-The chopped sample at -1.904 %FS misses the 1 %FS of row dc_mismatch, which CI runs on samples 1
-to 3 only. Its cause is not known yet (doc/notes.rst). A long record of 4,360 cycles at each
+Chopped sample 5 read -1.904 %FS before the comparator's SR latch got its MIM units, because the
+latch changed state by itself in the solver after the bit was taken. It now reads +0.195 %FS
+(doc/notes.rst). A long record of 4,360 cycles at each
 corner (`make long-records`, before the chopper) agrees with the model within 0.16 %FS in every
 32-cycle sinc3 average (doc/review_runs.rst).
 
