@@ -27,7 +27,7 @@ xdut vdd 0 vin vcm vrefp vrefn ibias clk rst_n test chop aout bs pamsd
 cpad aout 0 10p
 cbs bs 0 20f
 
-.save v(clk) v(rst_n) v(test) v(bs) v(xdut.phi1) v(xdut.phi2) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
+.save v(clk) v(rst_n) v(test) v(bs) v(xdut.phi1) v(xdut.phi2) v(chop) v(xdut.ch) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
 .options klu
 .tran 50n {166.75*tclk}
 
@@ -36,6 +36,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata test_exit.dat v(clk) v(rst_n) v(test) v(bs) v(xdut.phi1) v(xdut.phi2) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
+wrdata test_exit.dat v(clk) v(rst_n) v(test) v(bs) v(xdut.phi1) v(xdut.phi2) v(chop) v(xdut.ch) v(xdut.y1) v(xdut.vg1) v(xdut.y2) v(xdut.vg2) v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vin_src)
 .endc
 .end

@@ -3,7 +3,7 @@ import numpy as np
 from .modulator import bit_changes_clk_low, read_bits, release_instant
 from .record import MeasureError
 from .spectrum import sndr_db
-from .waveform import crossings, sample
+from .waveform import edges, sample
 
 CYCLES = 4360
 SETTLING = 264
@@ -104,14 +104,12 @@ def select_errors(table, vdd):
 
 def decision_delay_max(time, columns, cycle_starts, vdd):
     """Longest time from a clk rise to the bs edge that it causes, over the cycles where bs moves."""
-    bs = columns["v(bs)"]
-    edges = np.sort(np.concatenate((crossings(time, bs, vdd / 2, rising=True),
-                                    crossings(time, bs, vdd / 2, rising=False))))
-    edges = edges[edges > cycle_starts[0]]
-    if edges.size == 0:
+    changes = edges(time, columns["v(bs)"], vdd / 2)
+    changes = changes[changes > cycle_starts[0]]
+    if changes.size == 0:
         raise MeasureError("bs never moves after the release")
-    rises = cycle_starts[np.searchsorted(cycle_starts, edges, side="right") - 1]
-    return float(np.max(edges - rises))
+    rises = cycle_starts[np.searchsorted(cycle_starts, changes, side="right") - 1]
+    return float(np.max(changes - rises))
 
 
 def measure_record(time, columns):

@@ -1,14 +1,15 @@
 import numpy as np
 
 from .record import MeasureError
-from .waveform import average, crossings, extreme, sample
+from .waveform import average, crossings, edges, extreme, sample
 
 INTEGRATORS = ["v(xdut.y1)", "v(xdut.vg1)", "v(xdut.y2)", "v(xdut.vg2)"]
 PHASES = ["v(xdut.phi1)", "v(xdut.phi2)"]
-COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *PHASES, *INTEGRATORS, "v(vdd)", "i(vvdd)",
+CHOPPER = ["v(chop)", "v(xdut.ch)"]
+COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *PHASES, *CHOPPER, *INTEGRATORS, "v(vdd)", "i(vvdd)",
            "v(vrefp_src)", "i(vvrefp)", "v(vrefn_src)", "i(vvrefn)",
            "v(vcm_src)", "i(vvcm)", "v(vin_src)"]
-TEST_EXIT_COLUMNS = ["v(clk)", "v(rst_n)", "v(test)", "v(bs)", *PHASES, *INTEGRATORS, "v(vdd)",
+TEST_EXIT_COLUMNS = ["v(clk)", "v(rst_n)", "v(test)", "v(bs)", *PHASES, *CHOPPER, *INTEGRATORS, "v(vdd)",
                      "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
 OVERRANGE_COLUMNS = ["v(clk)", "v(rst_n)", "v(bs)", *INTEGRATORS, "v(vdd)",
                      "v(vrefp_src)", "v(vrefn_src)", "v(vcm_src)", "v(vin_src)"]
@@ -65,11 +66,18 @@ def bit_changes_clk_low(time, clk, bs, vdd, release):
     a decision that came after the bit was taken, and the DAC then uses a bit that was not counted.
     """
     falls, rises = clk_edges(time, clk, release, vdd)
-    changes = np.sort(np.concatenate((crossings(time, bs, vdd / 2, rising=True),
-                                      crossings(time, bs, vdd / 2, rising=False))))
-    following = np.searchsorted(rises, falls, side="right")
-    ends = np.append(rises, time[-1])[following]
-    return int(sum(np.any((changes > fall) & (changes <= end)) for fall, end in zip(falls, ends)))
+    ends = np.append(rises, time[-1])[np.searchsorted(rises, falls, side="right")]
+    changes = edges(time, bs, vdd / 2)
+    inside = np.searchsorted(changes, ends, side="right") - np.searchsorted(changes, falls, side="right")
+    return int(np.count_nonzero(inside))
+
+
+def whole_cycles(cycle_starts, held):
+    """Start and stop of each whole cycle after the first held ones."""
+    starts = cycle_starts[held:]
+    if starts.size < 2:
+        raise MeasureError(f"only {starts.size} running cycles start in the record")
+    return starts[:-1], starts[1:]
 
 
 def phase_errors(time, columns, cycle_starts, held=0):
@@ -78,12 +86,39 @@ def phase_errors(time, columns, cycle_starts, held=0):
     A cycle runs from its clk rise to the next. A latch of clkgen that changes state by itself
     can drop a phase or add one, and neither shows in the bits.
     """
-    starts = cycle_starts[held:]
-    if starts.size < 2:
-        raise MeasureError(f"only {starts.size} running cycles start in the record")
+    whole_cycles(cycle_starts, held)
     vdd = columns["v(vdd)"]
-    counts = [np.histogram(crossings(time, columns[name], vdd / 2, rising=True), bins=starts)[0] for name in PHASES]
+    bins = cycle_starts[held:]
+    counts = [np.histogram(crossings(time, columns[name], vdd / 2, rising=True), bins=bins)[0] for name in PHASES]
     return int(np.count_nonzero((counts[0] != 1) | (counts[1] != 1)))
+
+
+def chop_errors(time, columns, cycle_starts, start, held=0):
+    """Chopper events from start on: each change of ch before the first running cycle, and each
+    whole running cycle in which ch does not change exactly once, between the fall of phi1 and
+    the rise of phi2, in the chopped mode (pin chop high), or changes at all with chop low.
+
+    A missed or doubled toggle leaves OTA1's offset unchopped for a cycle, which no bit shows.
+    """
+    vdd = columns["v(vdd)"]
+    starts, stops = whole_cycles(cycle_starts, held)
+    changes = edges(time, columns["v(xdut.ch)"], vdd / 2)
+    errors = int(np.count_nonzero((changes > start) & (changes < starts[0])))
+    running = (time >= starts[0]) & (time <= stops[-1])
+    chopped = np.median(columns["v(chop)"][running] / vdd[running]) > 0.5
+    phi1_falls = crossings(time, columns["v(xdut.phi1)"], vdd / 2, rising=False)
+    phi2_rises = crossings(time, columns["v(xdut.phi2)"], vdd / 2, rising=True)
+    for begin, end in zip(starts, stops):
+        inside = changes[(changes >= begin) & (changes < end)]
+        if not chopped:
+            errors += int(inside.size > 0)
+            continue
+        gap_start = phi1_falls[(phi1_falls >= begin) & (phi1_falls < end)]
+        gap_end = phi2_rises[(phi2_rises >= begin) & (phi2_rises < end)]
+        in_gap = (inside.size == 1 and gap_start.size == 1 and gap_end.size == 1
+                  and gap_start[0] < inside[0] < gap_end[0])
+        errors += int(not in_gap)
+    return errors
 
 
 def read_bits(time, columns, release, count):
@@ -167,6 +202,7 @@ def measure(time, columns):
         "power_uw": 1e6 * (supply + references),
         "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
         "phase_errors": phase_errors(time, columns, cycle_starts),
+        "chop_errors": chop_errors(time, columns, cycle_starts, release),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,
@@ -192,6 +228,7 @@ def measure_test_exit(time, columns):
         "error_pct": 100 * (estimate - xin),
         "bit_changes": bit_changes_clk_low(time, columns["v(clk)"], columns["v(bs)"], vdd, release),
         "phase_errors": phase_errors(time, columns, cycle_starts, held=TEST_RESET_CYCLES),
+        "chop_errors": chop_errors(time, columns, cycle_starts, start, held=TEST_RESET_CYCLES),
         "ones": int(np.count_nonzero(bits)),
         "estimate": estimate,
         "xin": xin,

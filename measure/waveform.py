@@ -20,6 +20,12 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, signal, level):
+    """Instants where signal crosses level either way, in time order."""
+    return np.sort(np.concatenate((crossings(time, signal, level, rising=True),
+                                   crossings(time, signal, level, rising=False))))
+
+
 def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 

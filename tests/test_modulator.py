@@ -42,15 +42,22 @@ FLAT_INTEGRATORS = {"v(xdut.y1)": spikes(0.6, []), "v(xdut.vg1)": spikes(0.2, []
                     "v(xdut.y2)": spikes(0.6, []), "v(xdut.vg2)": spikes(0.2, [])}
 
 
+def toggle_instant(origin, k):
+    """The chopper toggle of cycle k, in the gap between the fall of phi1 and the rise of phi2."""
+    return (origin + k + 0.5) * PERIOD + 25e-9
+
+
 def phase_waves(origin, first, cycles, vdd=1.8, drop=()):
     """phi1 and phi2 of every cycle from first on, each rising 40 ns after its clk edge and falling
-    10 ns after the next one, with the cycles in drop left out of phi2."""
-    running = [k for k in range(first, cycles) if (origin + k) * PERIOD < cycles * PERIOD]
+    10 ns after the next one, with the cycles in drop left out of phi2, chop high, and ch toggled
+    in the gap of every such cycle."""
+    running = range(first, cycles - origin)
     phi1 = ramps([edge for k in running for edge in (((origin + k) * PERIOD + 40e-9, vdd),
                                                      ((origin + k + 0.5) * PERIOD + 10e-9, 0.0))], 0.0)
     phi2 = ramps([edge for k in running if k not in drop for edge in (((origin + k + 0.5) * PERIOD + 40e-9, vdd),
                                                                       ((origin + k + 1) * PERIOD + 10e-9, 0.0))], 0.0)
-    return {"v(xdut.phi1)": phi1, "v(xdut.phi2)": phi2}
+    ch = ramps([(toggle_instant(origin, k), vdd * ((k - first + 1) % 2)) for k in running], 0.0)
+    return {"v(xdut.phi1)": phi1, "v(xdut.phi2)": phi2, "v(xdut.ch)": ch, "v(chop)": ramps([], vdd)}
 
 
 def modulator_record(path, bits, cycles=170, stop=None, vin=0.7, vdd=1.8, bs_high=None,
@@ -278,8 +285,8 @@ def test_inverted_references_fail(tmp_path):
 def test_figures_of_a_record(tmp_path):
     modulator_record(tmp_path / "modulator.dat", placed_bits())
     measured = modulator.measure(*read_record(tmp_path / "modulator.dat", modulator.COLUMNS))
-    assert list(measured) == ["error_pct", "power_uw", "bit_changes", "phase_errors", "ones", "estimate", "xin",
-                              "supply_uw", "refs_uw",
+    assert list(measured) == ["error_pct", "power_uw", "bit_changes", "phase_errors", "chop_errors", "ones",
+                              "estimate", "xin", "supply_uw", "refs_uw",
                               "y1_first_v", "y2_first_v", "y1_peak_v", "vg1_min_v", "vg2_min_v",
                               "vg1_run_min_v", "vg2_run_min_v"]
     assert measured["error_pct"] == pytest.approx(100 * (2 * 76 / 4096 - 1.25), abs=1e-4)
@@ -287,6 +294,7 @@ def test_figures_of_a_record(tmp_path):
     assert measured["ones"] == 7
     assert measured["bit_changes"] == 0
     assert measured["phase_errors"] == 0
+    assert measured["chop_errors"] == 0
 
 
 # BIT CHANGES WHILE CLK IS LOW
@@ -369,6 +377,37 @@ def test_phase_errors_without_phases_count_every_cycle(tmp_path):
     assert measure_file(path)["phase_errors"] == 166
 
 
+# CHOPPER TOGGLES
+
+def ch_wave(instants, vdd=1.8):
+    """ch changing at each instant, from 0."""
+    return ramps([(instant, vdd * ((n + 1) % 2)) for n, instant in enumerate(sorted(instants))], 0.0)
+
+
+def test_chop_errors_count_a_missed_a_doubled_and_a_misplaced_toggle(tmp_path):
+    # no toggle in cycle 50, a second pair of changes in the low phase of cycle 80 and the toggle
+    # of cycle 100 inside phi1
+    instants = [toggle_instant(2, k) for k in range(1, 168) if k not in (50, 100)]
+    instants += [(2 + 80 + 0.8) * PERIOD, (2 + 80 + 0.9) * PERIOD, (2 + 100 + 0.3) * PERIOD]
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(), extra={"v(xdut.ch)": ch_wave(instants)})
+    assert measure_file(path)["chop_errors"] == 3
+
+
+def test_chop_errors_count_a_change_before_the_first_cycle(tmp_path):
+    # a change between the release at 2.3 periods and the start of cycle 1 at 3
+    instants = [2.6 * PERIOD] + [toggle_instant(2, k) + 1e-9 for k in range(1, 168)]
+    path = modulator_record(tmp_path / "modulator.dat", placed_bits(), extra={"v(xdut.ch)": ch_wave(instants)})
+    assert measure_file(path)["chop_errors"] == 1
+
+
+def test_chop_errors_with_chop_low_count_every_change(tmp_path):
+    low = {"v(chop)": ramps([], 0.0)}
+    path = modulator_record(tmp_path / "held.dat", placed_bits(), extra={**low, "v(xdut.ch)": ramps([], 0.0)})
+    assert measure_file(path)["chop_errors"] == 0
+    path = modulator_record(tmp_path / "toggling.dat", placed_bits(), extra=low)
+    assert measure_file(path)["chop_errors"] == 166
+
+
 def test_phase_errors_need_a_whole_cycle():
     with pytest.raises(MeasureError, match="only 1 running cycles"):
         modulator.phase_errors(np.linspace(0, 1, 11), {"v(vdd)": np.full(11, 1.8), "v(xdut.phi1)": np.zeros(11),
@@ -380,6 +419,7 @@ def test_phase_errors_need_a_whole_cycle():
     ("missing column", "no column v(bs)"),
     ("missing virtual ground", "no column v(xdut.vg2)"),
     ("missing phase", "no column v(xdut.phi2)"),
+    ("missing chopper", "no column v(xdut.ch)"),
     ("garbled", "not a number"),
     ("short", "159 bits"),
 ])
@@ -391,6 +431,8 @@ def test_bad_record_fails(tmp_path, damage, reason):
         modulator_record(path, placed_bits(), drop=["v(xdut.vg2)"])
     elif damage == "missing phase":
         modulator_record(path, placed_bits(), drop=["v(xdut.phi2)"])
+    elif damage == "missing chopper":
+        modulator_record(path, placed_bits(), drop=["v(xdut.ch)"])
     elif damage == "garbled":
         modulator_record(path, placed_bits())
         lines = path.read_text().splitlines()
@@ -454,6 +496,7 @@ def test_exit_counts_from_the_fall_of_test(tmp_path):
     assert result["error_pct"] == pytest.approx(100 * (expected - 0.25), abs=1e-9)
     assert result["ones"] == 4
     assert result["phase_errors"] == 0  # the held cycle after test has no phases and counts nothing
+    assert result["chop_errors"] == 0
     # counted from rst_n, the window starts four bits early and reads 44 of 4096
     from_reset = modulator.measure(*read_record(path, modulator.COLUMNS))
     assert from_reset["estimate"] == pytest.approx(2 * 44 / 4096 - 1, abs=1e-12)
@@ -470,6 +513,19 @@ def test_exit_counts_bit_changes_after_test_only(tmp_path):
     path = modulator_record(tmp_path / "run.dat", bits, cycles=175, origin=6,
                             extra={"v(test)": test, "v(bs)": running})
     assert measure_exit(path)["bit_changes"] == 1
+
+
+def test_exit_counts_chopper_changes_in_test_mode(tmp_path):
+    # the chopper runs from cycle 2 after the exit, and a change at 4.6 periods falls in test mode
+    bits = exit_bits()
+    test = ramps([(TEST_FALL, 0.0)], 1.8)
+    toggles = [toggle_instant(6, k) for k in range(2, 169)]
+    path = modulator_record(tmp_path / "run.dat", bits, cycles=175, origin=6, phase_from=2,
+                            extra={"v(test)": test, "v(xdut.ch)": ch_wave(toggles)})
+    assert measure_exit(path)["chop_errors"] == 0
+    path = modulator_record(tmp_path / "held.dat", bits, cycles=175, origin=6, phase_from=2,
+                            extra={"v(test)": test, "v(xdut.ch)": ch_wave([4.6 * PERIOD] + toggles)})
+    assert measure_exit(path)["chop_errors"] == 1
 
 
 def test_exit_first_strobe_follows_the_reset_cycle(tmp_path):
