@@ -1,8 +1,8 @@
 * SUPPLY, BIAS, REFERENCES
-* 1 pF at each reference pin for its pad and board trace
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
 ibias vdd ibias 0.5u
+* 1 pF at each reference pin for its pad and board trace
 vvrefp vrefp_src 0 {vrefp}
 rrefp vrefp_src vrefp 100
 cvrefp vrefp 0 1p

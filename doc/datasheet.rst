@@ -150,8 +150,8 @@ Operating conditions
 
 Every corner has VCM = 0.6 V, VREFP = 1.0 V, VREFN = 0.2 V and 0.5 uA into ibias. The benches
 feed each source through its own resistance (0.5 Ohm for the supply, 100 Ohm for vin and the
-references, 50 Ohm for the clock and digital inputs) with 5 ns edges. The whole-circuit benches put
-1 pF at the vin, VCM, VREFP and VREFN pins, 20 fF on bs and 10 pF on aout.
+references, 50 Ohm for the clock and digital inputs) with 5 ns edges, and put 1 pF at the VCM,
+VREFP and VREFN pins. The whole-circuit benches add 1 pF at vin, 20 fF on bs and 10 pF on aout.
 
 Readout
 -------
