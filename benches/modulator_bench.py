@@ -21,6 +21,12 @@ def measure(corner):
     spice.run(deck, corner.folder, "modulator", needed=[])
     figures = modulator.measure(*read_record(corner.folder / "modulator.dat", modulator.COLUMNS))
 
+    # A sample's block runs would draw mismatch of their own, so no row compares a sample with the
+    # model, and the block runs and the model are left out there.
+    if corner.mismatch():
+        return {"error_pct": figures.pop("error_pct"), "power_uw": figures.pop("power_uw"), "chop": corner.chop,
+                **figures}
+
     # BLOCKS AT THIS CORNER
     params = corner.model_params()
     params.update(characterise.characterise_otas(corner.header, corner.netlist, corner.folder / "blocks"))

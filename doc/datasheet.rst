@@ -374,8 +374,8 @@ of CI counts no change of bs between a clk fall and the next clk rise, and no cy
 exactly one phi1 and one phi2.
 
 The sinc2 average of 128 cycles resolves 0.049 %FS, so the agreement of 0 to 0.146 %FS at the
-nominal corners is zero to three steps of it. In a mismatch sample the model's blocks carry their own
-draw of mismatch, so delta_pct is judged on nominal transistors only (doc/model.rst).
+nominal corners is zero to three steps of it. A mismatch sample's blocks would carry their own draw
+of mismatch, so the model runs on nominal transistors only (doc/model.rst).
 
 .. list-table:: Noise budget of the model at each corner, chopped mode (``make noise-budget`` on 2026-12-27, seed 7), input-referred rms over 7.8 Hz to 1 kHz at -6 dBFS
    :header-rows: 1

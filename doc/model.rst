@@ -147,8 +147,9 @@ three int1_transfer runs 157 to 187 s and the model 7 to 10 s.
 
 Both benches are command benches that list every cell, and each runs its own characterisation,
 because benches share no results. Each runs one single-threaded ngspice process at a time. In a mismatch sample (row dc_mismatch) the characterisation
-decks draw their own mismatch, not that of the modulator's devices, so delta_pct there compares two
-different samples. The agreement row is judged on nominal transistors only. The comparator offset
+decks would draw their own mismatch, not that of the modulator's devices, so the bench leaves the
+block runs and the model out of a sample (it reads the kit's MC_MM_SWITCH in the corner's header)
+and prints no delta_pct there. The agreement row is judged on nominal transistors only. The comparator offset
 is found on a ramp of 64 mV first and then on one of 4 mV, so that a mismatch sample's offset of
 several millivolts is found too.
 

@@ -175,13 +175,15 @@ It fails on a missing or garbled file, a sample without chop, or a mode short of
 
 The run was made with the units on the SR latch and the arming latch, before clkgen's flip-flops
 got theirs. The nominal runs gave +0.195 %FS chopped and 0.000 %FS unchopped, and 19.9 to 21.0 uW
-over every run. Every run counts no change of bs between a clk fall and the next clk rise (rows bit_held and
-bit_held_mismatch). This run was made before the phase count existed, so it prints no
-phase_errors. Chopped sample 5 read -1.904 %FS in the same target before the mend. Its deck, rerun
-in review with the comparator's nodes saved, showed the SR latch changing state within one time
-step in cycle 74 with set and reset inactive, so the DAC used a bit that the count never took
-(case K1). With the mend it reads +0.195 %FS. delta_pct is 0 to 0.244 %FS over the 14 runs. In a sample the model's blocks carry
-their own draw of mismatch, so the row judges agreement on nominal transistors only.
+over every run. Every run counts no change of bs between a clk fall and the next clk rise (rows
+bit_held and bit_held_mismatch). This run was made before the phase and chopper counts existed, so
+it prints neither phase_errors nor chop_errors. Chopped sample 5 read -1.904 %FS in the same target
+before the mend. Its deck, rerun in review with the comparator's nodes saved, showed the SR latch
+changing state within one time step in cycle 74 with set and reset inactive, so the DAC used a bit
+that the count never took (case K1). With the mend it reads +0.195 %FS. delta_pct was 0 to 0.244
+%FS over the 14 runs, though in a sample the model's blocks carried their own draw of mismatch. The
+bench has since left the block runs and the model out of a sample, and row agreement judges nominal
+transistors only.
 
 Corner crossings
 ----------------

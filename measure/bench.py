@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from .post import report
@@ -42,6 +43,14 @@ class Corner:
         if chop not in ("0", "1", "0.0", "1.0"):
             raise MeasureError(f"SIGNOFF_CHOP is {chop}, 0 or 1 expected")
         self.chop = int(float(chop))
+
+    def mismatch(self):
+        """True in a mismatch sample, from the kit's mismatch switch in the corner's header."""
+        found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", self.header.read_text(),
+                           re.IGNORECASE | re.MULTILINE)
+        if len(found) != 1 or found[0] not in ("0", "1"):
+            raise MeasureError(f"{self.header} sets MC_MM_SWITCH {len(found)} times, once to 0 or 1 expected")
+        return found[0] == "1"
 
     def model_params(self):
         return {"vcm": self.vcm, "vrefp": self.vrefp, "vrefn": self.vrefn, "temp_c": self.temp, "chop": self.chop}

@@ -29,3 +29,22 @@ def test_mode_as_signoff_prints_it(tmp_path, value, chop):
 def test_garbled_mode_fails(tmp_path, value):
     with pytest.raises(MeasureError, match="SIGNOFF_CHOP"):
         bench.Corner(environment(tmp_path, SIGNOFF_CHOP=value))
+
+
+# MISMATCH SAMPLE
+
+@pytest.mark.parametrize("line, mismatch", [(".param MC_MM_SWITCH=1", True), (".param MC_MM_SWITCH=0", False),
+                                            (".PARAM mc_mm_switch = 1", True)])
+def test_sample_from_the_mismatch_switch(tmp_path, line, mismatch):
+    corner = bench.Corner(environment(tmp_path))
+    corner.header.write_text(f"* ss_cold xin=0.5\n.param MC_PR_SWITCH=0\n{line}\n")
+    assert corner.mismatch() is mismatch
+
+
+@pytest.mark.parametrize("text", ["* corner\n", ".param MC_MM_SWITCH=2\n",
+                                  ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n"])
+def test_missing_or_garbled_mismatch_switch_fails(tmp_path, text):
+    corner = bench.Corner(environment(tmp_path))
+    corner.header.write_text(text)
+    with pytest.raises(MeasureError, match="MC_MM_SWITCH"):
+        corner.mismatch()
